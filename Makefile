@@ -1,0 +1,45 @@
+# nowlan_quad build and test
+
+CELLS := bias gm core levels out
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlist sim test unit signoff gmid clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# netlist one leaf cell in batch mode
+build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(abspath build/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+	@! grep -n -E '\bnet[0-9]+\b' $@ || { echo "netlist of $* has unnamed nets"; rm -f $@; exit 1; }
+
+# main job: the product transient at the typical corner
+sim: netlist
+	signoff sim signoff/nowlan_quad.toml tran --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: netlist unit signoff
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+
+# gm/ID of one core pair at each corner
+gmid:
+	$(PYTHON) scripts/gmid.py doc/gmid.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* nowlan_quad dc transfer family
+.include benches/harness.spice
+
+vdd vdd 0 {vdd}
+xh vdd vdd xd yd outp outn harness
+vxd xd 0 0
+vyd yd 0 0
+
+.control
+set num_threads=1
+save xh.xp xh.xn xh.yp xh.yn xh.vref outp outn xh.xdut.dp xh.xdut.dn xh.xdut.s1 xh.xdut.s2
+
+* sweep X at five Y values
+foreach vy -1 -0.5 0 0.5 1
+  alter vyd dc = $vy
+  dc vxd -1 1 0.05
+  let vx = v(xh.xp) - v(xh.xn)
+  let vyin = v(xh.yp) - v(xh.yn)
+  let vout = v(outp) - v(outn)
+  let vds1 = v(xh.xdut.dp) - v(xh.xdut.s1)
+  let vds2 = v(xh.xdut.dn) - v(xh.xdut.s1)
+  let vds3 = v(xh.xdut.dp) - v(xh.xdut.s2)
+  let vds4 = v(xh.xdut.dn) - v(xh.xdut.s2)
+  wrdata dc_$vy vx vyin v(xh.vref) vout vds1 vds2 vds3 vds4
+end
+.endc
+.end

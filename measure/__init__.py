@@ -1,0 +1,1 @@
+"""Figures measured from ngspice output for the nowlan_quad benches."""

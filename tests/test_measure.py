@@ -1,0 +1,266 @@
+"""Known-answer tests of the bench measurements."""
+
+import subprocess
+import textwrap
+
+import numpy as np
+import pytest
+
+from measure import data, loopgain, response, timing, transfer
+
+
+def sweep_family(gain=1.0, offset=0.0, bow=0.0):
+    x = np.linspace(-1, 1, 41)
+    family = []
+    for vy in (-1.0, -0.5, 0.0, 0.5, 1.0):
+        vout = gain * x * vy + offset + bow * vy * (x ** 3 - x)
+        family.append((vy, x, vout))
+    return family
+
+
+# transfer
+
+def test_gain_error_exact():
+    assert transfer.gain_error_pct(sweep_family(1.0)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_catches_factor_of_two_and_sign():
+    assert transfer.gain_error_pct(sweep_family(2.0)) == pytest.approx(100.0)
+    assert transfer.gain_error_pct(sweep_family(-1.0)) == pytest.approx(-200.0)
+    assert transfer.gain_error_pct(sweep_family(0.97)) == pytest.approx(-3.0)
+
+
+def test_gain_error_uses_reference():
+    family = sweep_family(1.0)
+    assert transfer.gain_error_pct(family, vref=2.4) == pytest.approx(100.0)
+
+
+def test_nonlinearity_known_bow():
+    # bow*(x^3-x) at |y|=1 peaks at 2/(3*sqrt(3)) of bow, less what the fit absorbs
+    flat = transfer.nonlinearity_pct([f for f in sweep_family(1.0) if abs(f[0]) == 1.0])
+    assert flat == pytest.approx(0.0, abs=1e-9)
+    bent = transfer.nonlinearity_pct([f for f in sweep_family(1.0, bow=0.02) if abs(f[0]) == 1.0])
+    assert 0.5 < bent < 2.0
+    doubled = transfer.nonlinearity_pct([f for f in sweep_family(1.0, bow=0.04) if abs(f[0]) == 1.0])
+    assert doubled == pytest.approx(2 * bent, rel=1e-6)
+
+
+def test_offset_does_not_count_as_nonlinearity():
+    family = [f for f in sweep_family(1.0, offset=0.05) if abs(f[0]) == 1.0]
+    assert transfer.nonlinearity_pct(family) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transfer_rejects_bad_input():
+    with pytest.raises(data.DataError):
+        transfer.gain_error_pct([])
+    with pytest.raises(data.DataError):
+        transfer.gain_error_pct([(1.0, [0, 1, 2], [0, 1])])
+    with pytest.raises(data.DataError):
+        transfer.gain_error_pct([(0.0, [0, 1, 2], [0, 1, 2])])
+
+
+# response
+
+def one_pole(f, pole):
+    return 1 / np.sqrt(1 + (f / pole) ** 2)
+
+
+def test_bandwidth_one_pole():
+    f = np.logspace(2, 8, 601)
+    assert response.bandwidth_hz(f, 3.0 * one_pole(f, 400e3)) == pytest.approx(400e3, rel=0.01)
+    assert response.bandwidth_hz(f, one_pole(f, 200e3)) == pytest.approx(200e3, rel=0.01)
+
+
+def test_bandwidth_rejects_bad_input():
+    f = np.logspace(2, 4, 11)
+    with pytest.raises(data.DataError):
+        response.bandwidth_hz(f, one_pole(f, 1e9))
+    with pytest.raises(data.DataError):
+        response.bandwidth_hz(f[::-1], one_pole(f, 1e3))
+    with pytest.raises(data.DataError):
+        response.bandwidth_hz(f, np.ones(5))
+
+
+def two_pole_loop(f, dc_gain, pole1, pole2):
+    s = 1j * f
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_phase_margin_two_pole():
+    f = np.logspace(0, 9, 2001)
+    # unity crossing near sqrt(1000*1e3*1e6)... compute the answer directly
+    loop = two_pole_loop(f, 1000.0, 1e3, 1e6)
+    crossing = f[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / 1e3) + np.arctan(crossing / 1e6))
+    assert response.phase_margin_deg(f, loop) == pytest.approx(expected, abs=0.5)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_catches_wrong_sign():
+    f = np.logspace(0, 9, 2001)
+    with pytest.raises(data.DataError):
+        response.phase_margin_deg(f, -two_pole_loop(f, 1000.0, 1e3, 1e6))
+
+
+def test_phase_margin_needs_crossing():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(data.DataError):
+        response.phase_margin_deg(f, two_pole_loop(f, 1000.0, 1e6, 1e7))
+
+
+# timing
+
+def test_product_error_known():
+    t = np.linspace(0, 1e-3, 1001)
+    vx = np.sin(2 * np.pi * 1e3 * t)
+    vy = np.ones_like(t)
+    vref = np.full_like(t, 1.2)
+    vout = 1.2 * vx * vy / vref + 0.02 * (t > 0.5e-3)
+    assert timing.product_error_pct(t, vx, vy, vref, vout, [(0, 1e-3)]) == pytest.approx(2.0)
+    assert timing.product_error_pct(t, vx, vy, vref, vout, [(0, 0.4e-3)]) == pytest.approx(0.0, abs=1e-12)
+    # swapped sign of the product is a large error
+    assert timing.product_error_pct(t, vx, vy, vref, -vout, [(0, 1e-3)]) > 150
+
+
+def test_product_error_rejects_bad_input():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(data.DataError):
+        timing.product_error_pct(t, t, t, t, t[:5], [(0, 1)])
+    with pytest.raises(data.DataError):
+        timing.product_error_pct(t, t, t, t, t, [(2, 3)])
+
+
+def test_settle_time_known():
+    t = np.linspace(0, 100e-6, 10001)
+    v = 1 - np.exp(-t / 2e-6)
+    # within 1% of 1 V after 2 us * ln(100) = 9.21 us
+    assert timing.settle_time(t, v, 0.0, 0.01) == pytest.approx(9.21e-6, rel=0.01)
+    assert timing.settle_time(t, v, 4e-6, 0.01) == pytest.approx(5.21e-6, rel=0.02)
+
+
+def test_settle_time_never():
+    t = np.linspace(0, 1, 101)
+    v = np.where(t < 0.99, 0.0, 1.0)
+    with pytest.raises(data.DataError):
+        timing.settle_time(t, v, 0.0, 0.01)
+    with pytest.raises(data.DataError):
+        timing.settle_time(t, np.sin(40 * t), 0.0, 0.01)
+
+
+def test_signed_worst_both_orders():
+    assert timing.signed_worst([0.5, -2.0, 1.0]) == -2.0
+    assert timing.signed_worst([-2.0, 0.5, 3.0]) == 3.0
+    assert timing.signed_worst([3.0, -2.0]) == 3.0
+    with pytest.raises(data.DataError):
+        timing.signed_worst([])
+
+
+# data
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0 2.0\n 3.0 4.0\n")
+    assert data.read_table(good, 2) == [[1.0, 2.0], [3.0, 4.0]]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0 2.0\n 3.0 nonsense\n")
+    with pytest.raises(data.DataError):
+        data.read_table(garbled, 2)
+    short = tmp_path / "short.txt"
+    short.write_text(" 1.0\n")
+    with pytest.raises(data.DataError):
+        data.read_table(short, 2)
+    with pytest.raises(data.DataError):
+        data.read_table(tmp_path / "missing.txt", 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(data.DataError):
+        data.read_table(empty, 2)
+
+
+# loop gain
+
+def test_tian_formula_unilateral():
+    # admittance model: driver at A pushes -Ya*vA + g*vB, loop input B loads with Yb
+    f = np.logspace(0, 8, 81)
+    s = 2j * np.pi * f
+    ya = 1e-5 * (1 + s / 1e5)
+    yb = 1e-6 * (1 + s / 3e6)
+    g = -1e-3 / (1 + s / 1e3)
+    expected = -g / (ya + yb)
+    # voltage run: vB - vA = 1
+    vb_v = ya / (ya - g + yb)
+    va_v = vb_v - 1
+    # current run: 1 A into A with vA = vB = v
+    v = 1 / (ya - g + yb)
+    isrc_i = -(yb * v)
+    got = loopgain.tian_loop_gain(va_v, vb_v, isrc_i)
+    assert np.allclose(got, expected, rtol=1e-9)
+
+
+def test_tian_with_ngspice(tmp_path):
+    # a two-stage loop of ideal transconductors, broken at the second stage's input
+    deck = tmp_path / "loop.sp"
+    deck.write_text(textwrap.dedent("""\
+        * two pole loop
+        .subckt loop
+        g1 n1 0 b 0 1m
+        r1 n1 0 100k
+        c1 n1 0 1.59n
+        g2 0 a n1 0 1m
+        r2 a 0 10k
+        c2 a 0 1.59p
+        rb b 0 1meg
+        rw a b 1
+        .ends
+        x1 loop
+        .end
+        """))
+    text = deck.read_text()
+    cut, probes = loopgain.break_loops(text, "loop", [("g1", 3)], "loop_lb")
+    assert probes == [("b", 0)]
+    run = tmp_path / "run.sp"
+    run.write_text(textwrap.dedent(f"""\
+        * tian run
+        {cut}
+        x1 loop_lb
+        .control
+        set num_threads=1
+        alter @v.x1.vlb0[acmag] = 1
+        ac dec 20 1 1e9
+        let va = v(x1.b)
+        let vb = v(x1.lb0_b)
+        wrdata {tmp_path}/v.txt real(va) imag(va) real(vb) imag(vb)
+        alter @v.x1.vlb0[acmag] = 0
+        alter @i.x1.ilb0[acmag] = 1
+        ac dec 20 1 1e9
+        let is = i(v.x1.vlb0)
+        wrdata {tmp_path}/i.txt real(is) imag(is)
+        .endc
+        .end
+        """))
+    result = subprocess.run(["ngspice", "-b", str(run)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    vrows = np.array(data.read_table(tmp_path / "v.txt", 8))
+    irows = np.array(data.read_table(tmp_path / "i.txt", 4))
+    f = vrows[:, 0]
+    va = vrows[:, 1] + 1j * vrows[:, 3]
+    vb = vrows[:, 5] + 1j * vrows[:, 7]
+    isrc = irows[:, 1] + 1j * irows[:, 3]
+    got = loopgain.tian_loop_gain(va, vb, isrc)
+    s = 2j * np.pi * f
+    z1 = 1 / (1 / 100e3 + s * 1.59e-9)
+    z2 = 1 / (1 / 10e3 + 1 / 1e6 + s * 1.59e-12)
+    expected = 1e-3 * z1 * 1e-3 * z2
+    assert np.allclose(got[f < 1e8], expected[f < 1e8], rtol=2e-3)
+    margin = response.phase_margin_deg(f, got)
+    assert 40 < margin < 100
+
+
+def test_break_loops_rejects_unknown():
+    text = ".subckt a x y\nm1 x y 0 0 nmos\n.ends\n"
+    with pytest.raises(data.DataError):
+        loopgain.break_loops(text, "b", [("m1", 1)], "a_lb")
+    with pytest.raises(data.DataError):
+        loopgain.break_loops(text, "a", [("m2", 1)], "a_lb")
+    with pytest.raises(data.DataError):
+        loopgain.break_loops(text, "a", [("m1", 9)], "a_lb")

@@ -1,0 +1,126 @@
+"""Bench post-processing on files with known answers."""
+
+import numpy as np
+import pytest
+
+from measure import post
+
+
+def write(path, *columns):
+    """Write columns the way wrdata does: the scale before every vector."""
+    scale = columns[0]
+    lines = []
+    for index in range(len(scale)):
+        fields = []
+        for column in columns[1:]:
+            fields += [scale[index], column[index]]
+        lines.append(" ".join(f"{value:.10e}" for value in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def dc_family(folder, gain=1.0, vds=0.4):
+    x = np.linspace(-1, 1, 41)
+    for vy in (-1, -0.5, 0, 0.5, 1):
+        vout = gain * x * vy
+        write(folder / f"dc_{vy}", x, x, np.full_like(x, vy), np.full_like(x, 1.2), vout,
+              np.full_like(x, vds), np.full_like(x, vds + 0.1), np.full_like(x, vds + 0.2),
+              np.full_like(x, vds + 0.3))
+
+
+def figures(capsys):
+    result = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def test_dc_known(tmp_path, capsys):
+    dc_family(tmp_path, gain=0.98, vds=0.35)
+    post.dc(tmp_path)
+    got = figures(capsys)
+    assert got["gain_error_pct"] == pytest.approx(-2.0)
+    assert got["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert got["quad_vds_min_v"] == pytest.approx(0.35)
+
+
+def test_dc_missing_sweep(tmp_path):
+    dc_family(tmp_path)
+    (tmp_path / "dc_0.5").unlink()
+    with pytest.raises(post.DataError):
+        post.dc(tmp_path)
+
+
+def test_mc_signed_worst(tmp_path, capsys):
+    (tmp_path / "feedthrough.txt").write_text("0.001 -0.004 0.002 0.003\n")
+    post.mc(tmp_path)
+    assert figures(capsys)["feedthrough_pct"] == pytest.approx(-0.4)
+    (tmp_path / "feedthrough.txt").write_text("-0.004 0.001 0.005 0.003\n")
+    post.mc(tmp_path)
+    assert figures(capsys)["feedthrough_pct"] == pytest.approx(0.5)
+
+
+def test_mc_garbled(tmp_path):
+    (tmp_path / "feedthrough.txt").write_text("0.001 -0.004 oops 0.003\n")
+    with pytest.raises(post.DataError):
+        post.mc(tmp_path)
+
+
+def test_ac_worst_both_orders(tmp_path, capsys):
+    f = np.logspace(3, 8, 201)
+    poles = {"0": 500e3, "0.5": 400e3, "-0.5": 300e3, "1": 200e3, "-1": 250e3}
+    for point, pole in poles.items():
+        write(tmp_path / f"ac_{point}", f, 1 / np.sqrt(1 + (f / pole) ** 2))
+    post.ac(tmp_path)
+    got = figures(capsys)
+    assert got["bandwidth_khz"] == pytest.approx(500, rel=0.01)
+    assert got["bandwidth_worst_khz"] == pytest.approx(200, rel=0.01)
+    poles["1"], poles["0.5"] = 400e3, 150e3
+    for point, pole in poles.items():
+        write(tmp_path / f"ac_{point}", f, 1 / np.sqrt(1 + (f / pole) ** 2))
+    post.ac(tmp_path)
+    assert figures(capsys)["bandwidth_worst_khz"] == pytest.approx(150, rel=0.01)
+
+
+def test_psr_largest_shift(tmp_path, capsys):
+    vdd = np.linspace(4.5, 5.5, 21)
+    for point in range(post.PSR_POINTS):
+        write(tmp_path / f"psr_{point}.txt", vdd, 0.5 + 0.001 * point * (vdd - 4.5))
+    post.psr(tmp_path)
+    assert figures(capsys)["shift_pct"] == pytest.approx(0.6)
+
+
+def test_psr_short_sweep(tmp_path):
+    vdd = np.linspace(4.5, 5.0, 11)
+    for point in range(post.PSR_POINTS):
+        write(tmp_path / f"psr_{point}.txt", vdd, vdd)
+    with pytest.raises(post.DataError):
+        post.psr(tmp_path)
+
+
+def test_tran_known(tmp_path, capsys):
+    t = np.linspace(0, 3.2e-3, 3201)
+    vx = np.sin(2 * np.pi * 1e3 * t)
+    vy = np.where(t < 1.2e-3, 1.0, np.where(t < 2.2e-3, 0.0, -1.0))
+    vout = vx * vy + 0.01 * (t > 2.5e-3)
+    write(tmp_path / "tran.txt", t, vx, vy, np.full_like(t, 1.2), vout)
+    post.tran(tmp_path)
+    assert figures(capsys)["product_error_pct"] == pytest.approx(1.0)
+
+
+def test_startup_worst(tmp_path, capsys):
+    t = np.linspace(0, 100e-6, 5001)
+    cases = []
+    for delay in (9e-6 + 3e-6, 9e-6 + 5e-6, 10e-6 + 2e-6, 10e-6 + 1e-6):
+        cases.append(np.where(t < delay, 0.0, 0.5))
+    write(tmp_path / "startup.txt", t, *cases)
+    post.startup(tmp_path)
+    got = figures(capsys)
+    assert got["settle_ramp1_us"] == pytest.approx(5.0, abs=0.05)
+    assert got["settle_us"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_main_rejects_unknown(tmp_path):
+    assert post.main(["post", "nonsense", str(tmp_path)]) == 2
+    assert post.main(["post", "dc", str(tmp_path / "absent")]) == 2
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
