@@ -7,9 +7,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist sim test unit signoff gmid clean
+.PHONY: all schematics netlist sim test unit signoff gmid clean
 
 all: netlist
+
+# type out the leaf schematics from xschem/generate.py
+schematics:
+	$(PYTHON) xschem/generate.py
 
 netlist: $(NETLISTS)
 

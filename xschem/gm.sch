@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/generate.py. Edit the generator, not this file.} -400 -1060 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=PB}
@@ -328,11 +329,11 @@ C {lab_pin.sym} 1480 500 0 0 {name=l176 lab=DN}
 C {lab_pin.sym} 1520 530 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1520 500 0 1 {name=l178 lab=VSS}
 T {copy of MNHN} 1560 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=CCP W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 470 0 1 {name=l179 lab=DP}
 C {lab_pin.sym} 1800 530 0 1 {name=l180 lab=VSS}
 T {loop compensation, 1.3 pF} 1830 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CCN W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 1 {name=l181 lab=DN}
 C {lab_pin.sym} 2000 530 0 1 {name=l182 lab=VSS}
 T {loop compensation, 1.3 pF} 2030 480 0 0 0.2 0.2 {}

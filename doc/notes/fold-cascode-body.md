@@ -1,0 +1,5 @@
+# Output fold cascode lost its headroom to body effect
+
+With their bodies at VDD, the stacked PMOS cascodes of the output fold had a VSG of 1.46 V and left
+the fold node at 1.38 V at VDD = 4.5 V. The mirror and cascode devices now sit in wells tied to
+their own sources (W/L of 25 and 100), which removes the body effect.
