@@ -10,6 +10,9 @@ from sheet import Sheet
 # bias sizes
 RZ_L = 436
 CC_SIZE = 24
+UNIT_SOURCE_W, UNIT_SOURCE_L = 4, 8
+UNIT_CASCODE_W, UNIT_CASCODE_L = 4, 4
+PC_STACK = 6
 START_B_W, START_B_L = 4, 2
 START_C_W, START_C_L = 1, 2
 START_TAP = "RB5"
@@ -42,8 +45,9 @@ def bias():
 
     def unit_pair(x, y, tag, k, drain, note):
         middle = {"M": "MASTER", "T": "TAIL", "S": "STAGE2", "N": "REPLICA"}[tag] + f"_MID{k}"
-        sheet.fet("pfet", x, y, f"M{tag}B{k}", 4, 8, middle, "PB", "VDD", "VDD", note)
-        sheet.fet("pfet", x, y + BIAS_STEP_Y, f"M{tag}C{k}", 4, 2, drain, "PC", middle, "VDD", "unit cascode")
+        sheet.fet("pfet", x, y, f"M{tag}B{k}", UNIT_SOURCE_W, UNIT_SOURCE_L, middle, "PB", "VDD", "VDD", note)
+        sheet.fet("pfet", x, y + BIAS_STEP_Y, f"M{tag}C{k}", UNIT_CASCODE_W, UNIT_CASCODE_L, drain, "PC", middle,
+                  "VDD", "unit cascode, L=4 against impact ionization")
 
     # PB master
     x0, y0 = 0, 0
@@ -54,11 +58,11 @@ def bias():
     # PC diode
     x0, y0 = 1600, 0
     group(x0, y0, "PC diode")
-    nodes = ["VDD", "PC_S1", "PC_S2", "PC_S3", "PC"]
-    for k in range(4):
+    nodes = ["VDD"] + [f"PC_S{k}" for k in range(1, PC_STACK)] + ["PC"]
+    for k in range(PC_STACK):
         sheet.fet("pfet", x0, y0 + BIAS_STEP_Y * k, f"MPD{k + 1}", 4, 8, nodes[k + 1], "PC", nodes[k], "VDD",
-                  "unit size, 4 in series")
-    sheet.fet("nfet", x0 + 300, y0 + BIAS_STEP_Y * 4, "MPS", 4, 8, "PC", "MIRROR", "VSS", "VSS",
+                  f"unit size, {PC_STACK} in series")
+    sheet.fet("nfet", x0 + 300, y0 + BIAS_STEP_Y * PC_STACK, "MPS", 4, 8, "PC", "MIRROR", "VSS", "VSS",
               "load copy, 1.92 uA")
 
     # follower and R_B
@@ -135,15 +139,16 @@ def gm():
         for k in range(6):
             index = row * 6 + k + 1
             x, y = 200 * k, -900 + 440 * row
-            sheet.fet("pfet", x, y, f"MPB{index}", 4, 8, "MID" + side, "PB", "VDD", "VDD",
+            sheet.fet("pfet", x, y, f"MPB{index}", UNIT_SOURCE_W, UNIT_SOURCE_L, "MID" + side, "PB", "VDD", "VDD",
                       "unit, L=8 for ro" if k == 0 else "unit")
-            sheet.fet("pfet", x, y + 120, f"MPC{index}", 4, 2, "S" + side, "PC", "MID" + side, "VDD",
+            sheet.fet("pfet", x, y + 120, f"MPC{index}", UNIT_CASCODE_W, UNIT_CASCODE_L, "S" + side, "PC",
+                      "MID" + side, "VDD",
                       "unit cascode" if k == 0 else "cascode")
 
     # sink reference
     sheet.text(1400, -1000, "sink reference", 0.3)
-    sheet.fet("pfet", 1400, -900, "MPB13", 4, 8, "MIDR", "PB", "VDD", "VDD", "unit, 1.92 uA")
-    sheet.fet("pfet", 1400, -780, "MPC13", 4, 2, "LIFT", "PC", "MIDR", "VDD", "unit cascode")
+    sheet.fet("pfet", 1400, -900, "MPB13", UNIT_SOURCE_W, UNIT_SOURCE_L, "MIDR", "PB", "VDD", "VDD", "unit, 1.92 uA")
+    sheet.fet("pfet", 1400, -780, "MPC13", UNIT_CASCODE_W, UNIT_CASCODE_L, "LIFT", "PC", "MIDR", "VDD", "unit cascode")
     sheet.fet("nfet", 1400, -620, "MNL", 8, 8, "LIFT", "LIFT", "NB", "VSS", "lifts MPC13 drain near SP and SN")
     sheet.fet("nfet", 1400, -500, "MNR", 8, 8, "NB", "NB", "VSS", "VSS", "sink diode, L=8 for ro")
 
@@ -227,8 +232,9 @@ def core():
 
 def unit_pairs(sheet, x, y, prefix, count, middle, drain, note):
     for k in range(count):
-        sheet.fet("pfet", x, y, f"MPB{prefix}{k + 1}", 4, 8, middle, "PB", "VDD", "VDD", f"unit source, {note}")
-        sheet.fet("pfet", x, y + STEP_Y, f"MPC{prefix}{k + 1}", 4, 2, drain, "PC", middle, "VDD", "unit cascode")
+        sheet.fet("pfet", x, y, f"MPB{prefix}{k + 1}", UNIT_SOURCE_W, UNIT_SOURCE_L, middle, "PB", "VDD", "VDD", f"unit source, {note}")
+        sheet.fet("pfet", x, y + STEP_Y, f"MPC{prefix}{k + 1}", UNIT_CASCODE_W, UNIT_CASCODE_L, drain, "PC", middle,
+                  "VDD", "unit cascode")
         x += STEP_X
 
 

@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -870 0 1 {name=l3 lab=MIDP}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
 T {unit, L=8 for ro} 60 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -780 0 0 {name=MPC1 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -780 0 0 {name=MPC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -810 0 1 {name=l5 lab=MIDP}
 C {lab_pin.sym} -20 -780 0 0 {name=l6 lab=PC}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 180 -900 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 220 -870 0 1 {name=l11 lab=MIDP}
 C {lab_pin.sym} 220 -900 0 1 {name=l12 lab=VDD}
 T {unit} 260 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -780 0 0 {name=MPC2 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -780 0 0 {name=MPC2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -810 0 1 {name=l13 lab=MIDP}
 C {lab_pin.sym} 180 -780 0 0 {name=l14 lab=PC}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 -900 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 420 -870 0 1 {name=l19 lab=MIDP}
 C {lab_pin.sym} 420 -900 0 1 {name=l20 lab=VDD}
 T {unit} 460 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -780 0 0 {name=MPC3 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -780 0 0 {name=MPC3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -810 0 1 {name=l21 lab=MIDP}
 C {lab_pin.sym} 380 -780 0 0 {name=l22 lab=PC}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 580 -900 0 0 {name=l26 lab=PB}
 C {lab_pin.sym} 620 -870 0 1 {name=l27 lab=MIDP}
 C {lab_pin.sym} 620 -900 0 1 {name=l28 lab=VDD}
 T {unit} 660 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -780 0 0 {name=MPC4 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -780 0 0 {name=MPC4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -810 0 1 {name=l29 lab=MIDP}
 C {lab_pin.sym} 580 -780 0 0 {name=l30 lab=PC}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 780 -900 0 0 {name=l34 lab=PB}
 C {lab_pin.sym} 820 -870 0 1 {name=l35 lab=MIDP}
 C {lab_pin.sym} 820 -900 0 1 {name=l36 lab=VDD}
 T {unit} 860 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -780 0 0 {name=MPC5 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -780 0 0 {name=MPC5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -810 0 1 {name=l37 lab=MIDP}
 C {lab_pin.sym} 780 -780 0 0 {name=l38 lab=PC}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 980 -900 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1020 -870 0 1 {name=l43 lab=MIDP}
 C {lab_pin.sym} 1020 -900 0 1 {name=l44 lab=VDD}
 T {unit} 1060 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -780 0 0 {name=MPC6 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -780 0 0 {name=MPC6 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -810 0 1 {name=l45 lab=MIDP}
 C {lab_pin.sym} 980 -780 0 0 {name=l46 lab=PC}
@@ -106,7 +106,7 @@ C {lab_pin.sym} -20 -460 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 20 -430 0 1 {name=l51 lab=MIDN}
 C {lab_pin.sym} 20 -460 0 1 {name=l52 lab=VDD}
 T {unit, L=8 for ro} 60 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -340 0 0 {name=MPC7 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -340 0 0 {name=MPC7 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -370 0 1 {name=l53 lab=MIDN}
 C {lab_pin.sym} -20 -340 0 0 {name=l54 lab=PC}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 180 -460 0 0 {name=l58 lab=PB}
 C {lab_pin.sym} 220 -430 0 1 {name=l59 lab=MIDN}
 C {lab_pin.sym} 220 -460 0 1 {name=l60 lab=VDD}
 T {unit} 260 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -340 0 0 {name=MPC8 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -340 0 0 {name=MPC8 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -370 0 1 {name=l61 lab=MIDN}
 C {lab_pin.sym} 180 -340 0 0 {name=l62 lab=PC}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 380 -460 0 0 {name=l66 lab=PB}
 C {lab_pin.sym} 420 -430 0 1 {name=l67 lab=MIDN}
 C {lab_pin.sym} 420 -460 0 1 {name=l68 lab=VDD}
 T {unit} 460 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -340 0 0 {name=MPC9 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -340 0 0 {name=MPC9 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -370 0 1 {name=l69 lab=MIDN}
 C {lab_pin.sym} 380 -340 0 0 {name=l70 lab=PC}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 580 -460 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 620 -430 0 1 {name=l75 lab=MIDN}
 C {lab_pin.sym} 620 -460 0 1 {name=l76 lab=VDD}
 T {unit} 660 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -340 0 0 {name=MPC10 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -340 0 0 {name=MPC10 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -370 0 1 {name=l77 lab=MIDN}
 C {lab_pin.sym} 580 -340 0 0 {name=l78 lab=PC}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 780 -460 0 0 {name=l82 lab=PB}
 C {lab_pin.sym} 820 -430 0 1 {name=l83 lab=MIDN}
 C {lab_pin.sym} 820 -460 0 1 {name=l84 lab=VDD}
 T {unit} 860 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -340 0 0 {name=MPC11 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -340 0 0 {name=MPC11 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -370 0 1 {name=l85 lab=MIDN}
 C {lab_pin.sym} 780 -340 0 0 {name=l86 lab=PC}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 980 -460 0 0 {name=l90 lab=PB}
 C {lab_pin.sym} 1020 -430 0 1 {name=l91 lab=MIDN}
 C {lab_pin.sym} 1020 -460 0 1 {name=l92 lab=VDD}
 T {unit} 1060 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -340 0 0 {name=MPC12 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -340 0 0 {name=MPC12 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -370 0 1 {name=l93 lab=MIDN}
 C {lab_pin.sym} 980 -340 0 0 {name=l94 lab=PC}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1380 -900 0 0 {name=l98 lab=PB}
 C {lab_pin.sym} 1420 -870 0 1 {name=l99 lab=MIDR}
 C {lab_pin.sym} 1420 -900 0 1 {name=l100 lab=VDD}
 T {unit, 1.92 uA} 1460 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -780 0 0 {name=MPC13 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -780 0 0 {name=MPC13 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -810 0 1 {name=l101 lab=MIDR}
 C {lab_pin.sym} 1380 -780 0 0 {name=l102 lab=PC}

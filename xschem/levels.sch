@@ -31,7 +31,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l8 lab=PB}
 C {lab_pin.sym} 420 30 0 1 {name=l9 lab=TM}
 C {lab_pin.sym} 420 0 0 1 {name=l10 lab=VDD}
 T {unit source, 1.92 uA} 480 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 160 0 0 {name=MPCT1 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 160 0 0 {name=MPCT1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 130 0 1 {name=l11 lab=TM}
 C {lab_pin.sym} 380 160 0 0 {name=l12 lab=PC}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l16 lab=PB}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=TM}
 C {lab_pin.sym} 820 0 0 1 {name=l18 lab=VDD}
 T {unit source, 1.92 uA} 880 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 160 0 0 {name=MPCT2 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 160 0 0 {name=MPCT2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 130 0 1 {name=l19 lab=TM}
 C {lab_pin.sym} 780 160 0 0 {name=l20 lab=PC}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=TM}
 C {lab_pin.sym} 1220 0 0 1 {name=l26 lab=VDD}
 T {unit source, 1.92 uA} 1280 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPCT3 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPCT3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 130 0 1 {name=l27 lab=TM}
 C {lab_pin.sym} 1180 160 0 0 {name=l28 lab=PC}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=PB}
 C {lab_pin.sym} 1620 30 0 1 {name=l33 lab=TM}
 C {lab_pin.sym} 1620 0 0 1 {name=l34 lab=VDD}
 T {unit source, 1.92 uA} 1680 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 160 0 0 {name=MPCT4 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 160 0 0 {name=MPCT4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 130 0 1 {name=l35 lab=TM}
 C {lab_pin.sym} 1580 160 0 0 {name=l36 lab=PC}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l40 lab=PB}
 C {lab_pin.sym} 2020 30 0 1 {name=l41 lab=TM}
 C {lab_pin.sym} 2020 0 0 1 {name=l42 lab=VDD}
 T {unit source, 1.92 uA} 2080 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 160 0 0 {name=MPCT5 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 160 0 0 {name=MPCT5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2020 130 0 1 {name=l43 lab=TM}
 C {lab_pin.sym} 1980 160 0 0 {name=l44 lab=PC}

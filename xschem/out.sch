@@ -68,7 +68,7 @@ C {lab_pin.sym} -20 800 0 0 {name=l28 lab=PB}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=CMP}
 C {lab_pin.sym} 20 800 0 1 {name=l30 lab=VDD}
 T {unit source, I_CM} 80 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 960 0 0 {name=MPCP1 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 960 0 0 {name=MPCP1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 1 {name=l31 lab=CMP}
 C {lab_pin.sym} -20 960 0 0 {name=l32 lab=PC}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 380 800 0 0 {name=l36 lab=PB}
 C {lab_pin.sym} 420 830 0 1 {name=l37 lab=CMP}
 C {lab_pin.sym} 420 800 0 1 {name=l38 lab=VDD}
 T {unit source, I_CM} 480 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 960 0 0 {name=MPCP2 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 960 0 0 {name=MPCP2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 930 0 1 {name=l39 lab=CMP}
 C {lab_pin.sym} 380 960 0 0 {name=l40 lab=PC}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 780 800 0 0 {name=l44 lab=PB}
 C {lab_pin.sym} 820 830 0 1 {name=l45 lab=CMP}
 C {lab_pin.sym} 820 800 0 1 {name=l46 lab=VDD}
 T {unit source, I_CM} 880 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=MPCP3 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=MPCP3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 930 0 1 {name=l47 lab=CMP}
 C {lab_pin.sym} 780 960 0 0 {name=l48 lab=PC}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1180 800 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 1220 830 0 1 {name=l53 lab=CMP}
 C {lab_pin.sym} 1220 800 0 1 {name=l54 lab=VDD}
 T {unit source, I_CM} 1280 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 960 0 0 {name=MPCP4 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 960 0 0 {name=MPCP4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 930 0 1 {name=l55 lab=CMP}
 C {lab_pin.sym} 1180 960 0 0 {name=l56 lab=PC}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1580 800 0 0 {name=l60 lab=PB}
 C {lab_pin.sym} 1620 830 0 1 {name=l61 lab=CMP}
 C {lab_pin.sym} 1620 800 0 1 {name=l62 lab=VDD}
 T {unit source, I_CM} 1680 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 960 0 0 {name=MPCP5 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 960 0 0 {name=MPCP5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 930 0 1 {name=l63 lab=CMP}
 C {lab_pin.sym} 1580 960 0 0 {name=l64 lab=PC}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 3180 800 0 0 {name=l112 lab=PB}
 C {lab_pin.sym} 3220 830 0 1 {name=l113 lab=CMN}
 C {lab_pin.sym} 3220 800 0 1 {name=l114 lab=VDD}
 T {unit source, I_CM} 3280 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 960 0 0 {name=MPCN1 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 960 0 0 {name=MPCN1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3220 930 0 1 {name=l115 lab=CMN}
 C {lab_pin.sym} 3180 960 0 0 {name=l116 lab=PC}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 3580 800 0 0 {name=l120 lab=PB}
 C {lab_pin.sym} 3620 830 0 1 {name=l121 lab=CMN}
 C {lab_pin.sym} 3620 800 0 1 {name=l122 lab=VDD}
 T {unit source, I_CM} 3680 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 960 0 0 {name=MPCN2 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 960 0 0 {name=MPCN2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3620 930 0 1 {name=l123 lab=CMN}
 C {lab_pin.sym} 3580 960 0 0 {name=l124 lab=PC}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 3980 800 0 0 {name=l128 lab=PB}
 C {lab_pin.sym} 4020 830 0 1 {name=l129 lab=CMN}
 C {lab_pin.sym} 4020 800 0 1 {name=l130 lab=VDD}
 T {unit source, I_CM} 4080 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 960 0 0 {name=MPCN3 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 960 0 0 {name=MPCN3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4020 930 0 1 {name=l131 lab=CMN}
 C {lab_pin.sym} 3980 960 0 0 {name=l132 lab=PC}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 4380 800 0 0 {name=l136 lab=PB}
 C {lab_pin.sym} 4420 830 0 1 {name=l137 lab=CMN}
 C {lab_pin.sym} 4420 800 0 1 {name=l138 lab=VDD}
 T {unit source, I_CM} 4480 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 960 0 0 {name=MPCN4 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 960 0 0 {name=MPCN4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4420 930 0 1 {name=l139 lab=CMN}
 C {lab_pin.sym} 4380 960 0 0 {name=l140 lab=PC}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 4780 800 0 0 {name=l144 lab=PB}
 C {lab_pin.sym} 4820 830 0 1 {name=l145 lab=CMN}
 C {lab_pin.sym} 4820 800 0 1 {name=l146 lab=VDD}
 T {unit source, I_CM} 4880 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 960 0 0 {name=MPCN5 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 960 0 0 {name=MPCN5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4820 930 0 1 {name=l147 lab=CMN}
 C {lab_pin.sym} 4780 960 0 0 {name=l148 lab=PC}
