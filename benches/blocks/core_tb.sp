@@ -11,7 +11,7 @@
 .subckt unitpair vdd pb pc d
 XMB m pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-XMC d pc m vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC d pc m vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 .ends
 
@@ -27,7 +27,7 @@ XB3 vdd pb pc pb unitpair
 XB4 vdd pb pc pb unitpair
 XB5 vdd pb pc pb unitpair
 IREF pb 0 {iu}
-EPC pc 0 vol='v(pb)-0.30'
+EPC pc 0 vol='v(pb)-0.81'
 * NC puts DP and DN near 1.05 V at zero input
 VNC nc 0 {vnc}
 
@@ -40,7 +40,7 @@ BAY vdd ay I=iu+v(iy)*1e-6
 BBY vdd by I=iu-v(iy)*1e-6
 
 * cells under test
-XCORE vdd ax bx sx ay by sy tail dp dn core
+XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
 XLEVELS vdd_levels 0 pb pc sx sy tail_sink levels
 XOUT vdd_out 0 pb pc nc dp_fold dn_fold outp outn out
 VTAIL tail tail_sink 0
@@ -51,9 +51,9 @@ CN outn 0 2p
 
 * unit resistor probe for the ideal gain
 VRU ru 0 1
-XRU ru 0 0 sky130_fd_pr__res_high_po_2p85 L=109 mult=1 m=1
+XRU ru 0 0 sky130_fd_pr__res_high_po_2p85 L=109 mult=1
 
-.save v(outp) v(outn) v(dp) v(dn) v(xcore.s1) v(xcore.s2) v(tail) v(sx) v(sy) v(ix)
+.save v(outp) v(outn) v(dp) v(dn) v(s1) v(s2) v(tail) v(sx) v(sy) v(ix)
 + v(xout.fp) v(xout.fn) v(xout.hp) v(xout.hn) i(vlevels) i(vout) i(vru) i(vtail) i(vdp) i(vdn)
 
 .control
@@ -92,12 +92,12 @@ foreach iy -8 -4 0 4 8
   let y = $iy*1e-6/iu
   let diff = v(outp) - v(outn)
   let ideal = $rloadvalue*$ieevalue*x*y
-  let quad = v(dp) - v(xcore.s1)
-  let quad2 = v(dn) - v(xcore.s1)
-  let quad3 = v(dp) - v(xcore.s2)
-  let quad4 = v(dn) - v(xcore.s2)
-  let lower = v(xcore.s1) - v(tail)
-  let lower2 = v(xcore.s2) - v(tail)
+  let quad = v(dp) - v(s1)
+  let quad2 = v(dn) - v(s1)
+  let quad3 = v(dp) - v(s2)
+  let quad4 = v(dn) - v(s2)
+  let lower = v(s1) - v(tail)
+  let lower2 = v(s2) - v(tail)
   let qlow = vecmin(quad)
   if vecmin(quad2) < qlow
     let qlow = vecmin(quad2)
