@@ -46,11 +46,11 @@ BLOCKS := bias gm core
 
 blocks: netlist
 	@for block in $(BLOCKS); do \
-	  mkdir -p build/work/$$block; \
-	  printf '.lib %s tt\n.temp 27\n' "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" > build/work/$$block/corner.spice; \
+	  mkdir -p build/blocks/$$block; \
+	  printf '.lib %s tt\n.temp 27\n' "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" > build/blocks/$$block/corner.spice; \
 	  echo "block bench $$block"; \
-	  (cd build/work/$$block && ngspice -b ../../../benches/blocks/$${block}_tb.sp > $${block}_tb.log 2>&1) || exit 1; \
-	  grep -E '^[a-z_0-9]+ += ' build/work/$$block/$${block}_tb.log || true; \
+	  (cd build/blocks/$$block && ngspice -b ../../../benches/blocks/$${block}_tb.sp > $${block}_tb.log 2>&1) || exit 1; \
+	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block/$${block}_tb.log || true; \
 	done
 
 # gm/ID of one core pair at each corner

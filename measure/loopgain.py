@@ -188,7 +188,7 @@ def main(argv=None):
     parser.add_argument("--figure", default="phase_margin_deg")
     args = parser.parse_args(argv)
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loopgain"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loopgain"))
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")

@@ -55,6 +55,7 @@ The core is not drawn yet, so no figure is extracted, and the model is not built
 | ota_phase_margin | at least 55 deg | 78.3 deg | ss_hot | schematic | met |
 | fvf_phase_margin | at least 55 deg | 65.4 deg | ss_cold | schematic | met |
 | supply_current | below 300 uA | 221 uA | tt | schematic | met |
+| supply current, EN low (printed) | | 0.018 uA | tt | schematic | |
 | output_noise (stretch) | below 0.1% of FS rms | 0.029% | ss_hot | schematic, .noise | met |
 | function_typical | at most 3% of FS | 2.29% | tt | schematic | met |
 | function | at most 5% of FS | 3.56% | ss_cold | schematic | met |
@@ -99,8 +100,8 @@ and not the `.sch` files. The top level `netlist/nowlan_quad.spice` is written b
 testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
 package, which has its own tests in `tests/`.
 
-`.ci/run` installs the Python packages and calls `make test`. The last whole CI run took about
-4 minutes on 8 cores, of which the sign-off run took about 100 s.
+`.ci/run` installs the Python packages and calls `make test`. The last whole CI run, on a clean
+clone with an empty HOME, took 100 s on 8 cores, nearly all of it the sign-off run.
 
 ## Documents
 
