@@ -53,6 +53,10 @@ blocks: netlist
 	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block/$${block}_tb.log || true; \
 	done
 
+# datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/nowlan_quad/spec doc/plots
+
 # gm/ID of one core pair at each corner
 gmid:
 	$(PYTHON) scripts/gmid.py doc/gmid.md
