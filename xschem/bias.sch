@@ -18,13 +18,13 @@ C {opin.sym} -400 -640 0 0 {name=p5 lab=PB}
 C {opin.sym} -400 -600 0 0 {name=p6 lab=PC}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=NC}
 T {PB master, 5 unit pairs} -60 -110 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MMB1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MMB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MASTER_MID1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {unit, L=8 for ro} -60 48 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} -60 48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 170 0 0 {name=MMC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 140 0 1 {name=l5 lab=MASTER_MID1}
@@ -32,13 +32,13 @@ C {lab_pin.sym} -20 170 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 200 0 1 {name=l7 lab=PB}
 C {lab_pin.sym} 20 170 0 1 {name=l8 lab=VDD}
 T {unit cascode, L=4 against impact ionization} -60 218 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MMB2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MMB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=MASTER_MID2}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VDD}
-T {unit, L=8 for ro} 240 48 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 240 48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 170 0 0 {name=MMC2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 140 0 1 {name=l13 lab=MASTER_MID2}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 280 170 0 0 {name=l14 lab=PC}
 C {lab_pin.sym} 320 200 0 1 {name=l15 lab=PB}
 C {lab_pin.sym} 320 170 0 1 {name=l16 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 240 218 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MMB3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MMB3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=MASTER_MID3}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=VDD}
-T {unit, L=8 for ro} 540 48 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 540 48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 170 0 0 {name=MMC3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 140 0 1 {name=l21 lab=MASTER_MID3}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 580 170 0 0 {name=l22 lab=PC}
 C {lab_pin.sym} 620 200 0 1 {name=l23 lab=PB}
 C {lab_pin.sym} 620 170 0 1 {name=l24 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 540 218 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 0 0 0 {name=MMB4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 0 0 0 {name=MMB4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l26 lab=PB}
 C {lab_pin.sym} 920 30 0 1 {name=l27 lab=MASTER_MID4}
 C {lab_pin.sym} 920 0 0 1 {name=l28 lab=VDD}
-T {unit, L=8 for ro} 840 48 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 840 48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 170 0 0 {name=MMC4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 140 0 1 {name=l29 lab=MASTER_MID4}
@@ -74,13 +74,13 @@ C {lab_pin.sym} 880 170 0 0 {name=l30 lab=PC}
 C {lab_pin.sym} 920 200 0 1 {name=l31 lab=PB}
 C {lab_pin.sym} 920 170 0 1 {name=l32 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 840 218 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MMB5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MMB5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=PB}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=MASTER_MID5}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=VDD}
-T {unit, L=8 for ro} 1140 48 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 1140 48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 170 0 0 {name=MMC5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 140 0 1 {name=l37 lab=MASTER_MID5}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1100 770 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1080 740 0 0 {name=l102 lab=VSS}
 T {R_U} 1160 735 0 0 0.2 0.2 {}
 T {OTA current sources} -60 990 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MTB1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MTB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1070 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} -20 1100 0 0 {name=l104 lab=PB}
@@ -211,7 +211,7 @@ C {lab_pin.sym} -20 1270 0 0 {name=l108 lab=PC}
 C {lab_pin.sym} 20 1300 0 1 {name=l109 lab=TAIL}
 C {lab_pin.sym} 20 1270 0 1 {name=l110 lab=VDD}
 T {unit cascode, L=4 against impact ionization} -60 1318 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1100 0 0 {name=MTB2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1100 0 0 {name=MTB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1070 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 280 1100 0 0 {name=l112 lab=PB}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 280 1270 0 0 {name=l116 lab=PC}
 C {lab_pin.sym} 320 1300 0 1 {name=l117 lab=TAIL}
 C {lab_pin.sym} 320 1270 0 1 {name=l118 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 240 1318 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1100 0 0 {name=MSB1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1100 0 0 {name=MSB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1070 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 580 1100 0 0 {name=l120 lab=PB}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 580 1270 0 0 {name=l124 lab=PC}
 C {lab_pin.sym} 620 1300 0 1 {name=l125 lab=DRIVE}
 C {lab_pin.sym} 620 1270 0 1 {name=l126 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 540 1318 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1100 0 0 {name=MSB2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1100 0 0 {name=MSB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1070 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 880 1100 0 0 {name=l128 lab=PB}
@@ -306,7 +306,7 @@ C {lab_pin.sym} 2300 870 0 1 {name=l162 lab=COMP}
 C {lab_pin.sym} 2300 930 0 1 {name=l163 lab=STAGE1}
 T {about 1.2 pF} 2360 895 0 0 0.2 0.2 {}
 T {NC replica} -60 1590 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1700 0 0 {name=MNB1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1700 0 0 {name=MNB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1670 0 1 {name=l164 lab=VDD}
 C {lab_pin.sym} -20 1700 0 0 {name=l165 lab=PB}
@@ -320,7 +320,7 @@ C {lab_pin.sym} -20 1870 0 0 {name=l169 lab=PC}
 C {lab_pin.sym} 20 1900 0 1 {name=l170 lab=NC}
 C {lab_pin.sym} 20 1870 0 1 {name=l171 lab=VDD}
 T {unit cascode, L=4 against impact ionization} -60 1918 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1700 0 0 {name=MNB2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1700 0 0 {name=MNB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1670 0 1 {name=l172 lab=VDD}
 C {lab_pin.sym} 280 1700 0 0 {name=l173 lab=PB}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 280 1870 0 0 {name=l177 lab=PC}
 C {lab_pin.sym} 320 1900 0 1 {name=l178 lab=NC}
 C {lab_pin.sym} 320 1870 0 1 {name=l179 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 240 1918 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1700 0 0 {name=MNB3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1700 0 0 {name=MNB3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1670 0 1 {name=l180 lab=VDD}
 C {lab_pin.sym} 580 1700 0 0 {name=l181 lab=PB}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 580 1870 0 0 {name=l185 lab=PC}
 C {lab_pin.sym} 620 1900 0 1 {name=l186 lab=NC}
 C {lab_pin.sym} 620 1870 0 1 {name=l187 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 540 1918 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1700 0 0 {name=MNB4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1700 0 0 {name=MNB4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1670 0 1 {name=l188 lab=VDD}
 C {lab_pin.sym} 880 1700 0 0 {name=l189 lab=PB}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 880 1870 0 0 {name=l193 lab=PC}
 C {lab_pin.sym} 920 1900 0 1 {name=l194 lab=NC}
 C {lab_pin.sym} 920 1870 0 1 {name=l195 lab=VDD}
 T {unit cascode, L=4 against impact ionization} 840 1918 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1700 0 0 {name=MNB5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1700 0 0 {name=MNB5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 1670 0 1 {name=l196 lab=VDD}
 C {lab_pin.sym} 1180 1700 0 0 {name=l197 lab=PB}

@@ -10,9 +10,11 @@ from sheet import Sheet
 # bias sizes
 RZ_L = 436
 CC_SIZE = 24
-UNIT_SOURCE_W, UNIT_SOURCE_L = 4, 8
+UNIT_SOURCE_W, UNIT_SOURCE_L = 8, 16
 UNIT_CASCODE_W, UNIT_CASCODE_L = 4, 4
 PC_STACK = 6
+I2_SINK_W, I2_SINK_L = 20, 20
+SHUNT_W, SHUNT_L = 30, 20
 START_B_W, START_B_L = 4, 2
 START_C_W, START_C_L = 1, 2
 START_TAP = "RB5"
@@ -53,7 +55,7 @@ def bias():
     x0, y0 = 0, 0
     group(x0, y0, "PB master, 5 unit pairs")
     for k in range(1, 6):
-        unit_pair(x0 + 300 * (k - 1), y0, "M", k, "PB", "unit, L=8 for ro")
+        unit_pair(x0 + 300 * (k - 1), y0, "M", k, "PB", "unit, 128 um2 for matching")
 
     # PC diode
     x0, y0 = 1600, 0
@@ -140,7 +142,7 @@ def gm():
             index = row * 6 + k + 1
             x, y = 200 * k, -900 + 440 * row
             sheet.fet("pfet", x, y, f"MPB{index}", UNIT_SOURCE_W, UNIT_SOURCE_L, "MID" + side, "PB", "VDD", "VDD",
-                      "unit, L=8 for ro" if k == 0 else "unit")
+                      "unit, 128 um2 for matching" if k == 0 else "unit")
             sheet.fet("pfet", x, y + 120, f"MPC{index}", UNIT_CASCODE_W, UNIT_CASCODE_L, "S" + side, "PC",
                       "MID" + side, "VDD",
                       "unit cascode" if k == 0 else "cascode")
@@ -150,7 +152,7 @@ def gm():
     sheet.fet("pfet", 1400, -900, "MPB13", UNIT_SOURCE_W, UNIT_SOURCE_L, "MIDR", "PB", "VDD", "VDD", "unit, 1.92 uA")
     sheet.fet("pfet", 1400, -780, "MPC13", UNIT_CASCODE_W, UNIT_CASCODE_L, "LIFT", "PC", "MIDR", "VDD", "unit cascode")
     sheet.fet("nfet", 1400, -620, "MNL", 8, 8, "LIFT", "LIFT", "NB", "VSS", "lifts MPC13 drain near SP and SN")
-    sheet.fet("nfet", 1400, -500, "MNR", 8, 8, "NB", "NB", "VSS", "VSS", "sink diode, L=8 for ro")
+    sheet.fet("nfet", 1400, -500, "MNR", I2_SINK_W, I2_SINK_L, "NB", "NB", "VSS", "VSS", "sink diode, 400 um2 for matching")
 
     # followers, wells and degeneration
     sheet.text(0, -120, "followers", 0.3)
@@ -167,12 +169,14 @@ def gm():
 
     # sinks, shunts, copies and compensation
     sheet.text(0, 380, "sinks, shunts and copies", 0.3)
-    sheet.fet("nfet", 0, 500, "MNSP", 8, 8, "DP", "NB", "VSS", "VSS", "I_2 sink, matches MNR")
-    sheet.fet("nfet", 300, 500, "MNSN", 8, 8, "DN", "NB", "VSS", "VSS", "I_2 sink, matches MNR")
-    sheet.fet("nfet", 600, 500, "MNHP", 60, 10, "SP", "DP", "VSS", "VSS", "shunt, 2 to 18 uA, 600 um2")
-    sheet.fet("nfet", 900, 500, "MNHN", 60, 10, "SN", "DN", "VSS", "VSS", "shunt, 2 to 18 uA, 600 um2")
-    sheet.fet("nfet", 1200, 500, "MNCP", 60, 10, "CP", "DP", "VSS", "VSS", "copy of MNHP")
-    sheet.fet("nfet", 1500, 500, "MNCN", 60, 10, "CN", "DN", "VSS", "VSS", "copy of MNHN")
+    sheet.fet("nfet", 0, 500, "MNSP", I2_SINK_W, I2_SINK_L, "DP", "NB", "VSS", "VSS", "I_2 sink, matches MNR")
+    sheet.fet("nfet", 300, 500, "MNSN", I2_SINK_W, I2_SINK_L, "DN", "NB", "VSS", "VSS", "I_2 sink, matches MNR")
+    sheet.fet("nfet", 600, 500, "MNHP", SHUNT_W, SHUNT_L, "SP", "DP", "VSS", "VSS",
+              "shunt, 2 to 18 uA, W/L 1.5 for matching")
+    sheet.fet("nfet", 900, 500, "MNHN", SHUNT_W, SHUNT_L, "SN", "DN", "VSS", "VSS",
+              "shunt, 2 to 18 uA, W/L 1.5 for matching")
+    sheet.fet("nfet", 1200, 500, "MNCP", SHUNT_W, SHUNT_L, "CP", "DP", "VSS", "VSS", "copy of MNHP")
+    sheet.fet("nfet", 1500, 500, "MNCN", SHUNT_W, SHUNT_L, "CN", "DN", "VSS", "VSS", "copy of MNHN")
     sheet.cap(1800, 500, "CCP", 25, 25, "DP", "VSS", "loop compensation, 1.3 pF")
     sheet.cap(2000, 500, "CCN", 25, 25, "DN", "VSS", "loop compensation, 1.3 pF")
 

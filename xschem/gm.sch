@@ -15,13 +15,13 @@ C {opin.sym} -400 -560 0 0 {name=p7 lab=IOP}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=ION}
 T {source I_1, SP side} 0 -1000 0 0 0.3 0.3 {}
 T {source I_1, SN side} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -900 0 0 {name=MPB1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -900 0 0 {name=MPB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -930 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -870 0 1 {name=l3 lab=MIDP}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
-T {unit, L=8 for ro} 60 -920 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 60 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -780 0 0 {name=MPC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -810 0 1 {name=l5 lab=MIDP}
@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 -780 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 -750 0 1 {name=l7 lab=SP}
 C {lab_pin.sym} 20 -780 0 1 {name=l8 lab=VDD}
 T {unit cascode} 60 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -900 0 0 {name=MPB2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -900 0 0 {name=MPB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -930 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 -900 0 0 {name=l10 lab=PB}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 -780 0 0 {name=l14 lab=PC}
 C {lab_pin.sym} 220 -750 0 1 {name=l15 lab=SP}
 C {lab_pin.sym} 220 -780 0 1 {name=l16 lab=VDD}
 T {cascode} 260 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -900 0 0 {name=MPB3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -900 0 0 {name=MPB3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -930 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -900 0 0 {name=l18 lab=PB}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 380 -780 0 0 {name=l22 lab=PC}
 C {lab_pin.sym} 420 -750 0 1 {name=l23 lab=SP}
 C {lab_pin.sym} 420 -780 0 1 {name=l24 lab=VDD}
 T {cascode} 460 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -900 0 0 {name=MPB4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -900 0 0 {name=MPB4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -930 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -900 0 0 {name=l26 lab=PB}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 580 -780 0 0 {name=l30 lab=PC}
 C {lab_pin.sym} 620 -750 0 1 {name=l31 lab=SP}
 C {lab_pin.sym} 620 -780 0 1 {name=l32 lab=VDD}
 T {cascode} 660 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -900 0 0 {name=MPB5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -900 0 0 {name=MPB5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -930 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 780 -900 0 0 {name=l34 lab=PB}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 780 -780 0 0 {name=l38 lab=PC}
 C {lab_pin.sym} 820 -750 0 1 {name=l39 lab=SP}
 C {lab_pin.sym} 820 -780 0 1 {name=l40 lab=VDD}
 T {cascode} 860 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -900 0 0 {name=MPB6 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -900 0 0 {name=MPB6 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -930 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 980 -900 0 0 {name=l42 lab=PB}
@@ -99,13 +99,13 @@ C {lab_pin.sym} 980 -780 0 0 {name=l46 lab=PC}
 C {lab_pin.sym} 1020 -750 0 1 {name=l47 lab=SP}
 C {lab_pin.sym} 1020 -780 0 1 {name=l48 lab=VDD}
 T {cascode} 1060 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -460 0 0 {name=MPB7 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -460 0 0 {name=MPB7 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -490 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 -460 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 20 -430 0 1 {name=l51 lab=MIDN}
 C {lab_pin.sym} 20 -460 0 1 {name=l52 lab=VDD}
-T {unit, L=8 for ro} 60 -480 0 0 0.2 0.2 {}
+T {unit, 128 um2 for matching} 60 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -340 0 0 {name=MPC7 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -370 0 1 {name=l53 lab=MIDN}
@@ -113,7 +113,7 @@ C {lab_pin.sym} -20 -340 0 0 {name=l54 lab=PC}
 C {lab_pin.sym} 20 -310 0 1 {name=l55 lab=SN}
 C {lab_pin.sym} 20 -340 0 1 {name=l56 lab=VDD}
 T {unit cascode} 60 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -460 0 0 {name=MPB8 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -460 0 0 {name=MPB8 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -490 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 180 -460 0 0 {name=l58 lab=PB}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 180 -340 0 0 {name=l62 lab=PC}
 C {lab_pin.sym} 220 -310 0 1 {name=l63 lab=SN}
 C {lab_pin.sym} 220 -340 0 1 {name=l64 lab=VDD}
 T {cascode} 260 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -460 0 0 {name=MPB9 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -460 0 0 {name=MPB9 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -490 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 380 -460 0 0 {name=l66 lab=PB}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 380 -340 0 0 {name=l70 lab=PC}
 C {lab_pin.sym} 420 -310 0 1 {name=l71 lab=SN}
 C {lab_pin.sym} 420 -340 0 1 {name=l72 lab=VDD}
 T {cascode} 460 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -460 0 0 {name=MPB10 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -460 0 0 {name=MPB10 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -490 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 580 -460 0 0 {name=l74 lab=PB}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 580 -340 0 0 {name=l78 lab=PC}
 C {lab_pin.sym} 620 -310 0 1 {name=l79 lab=SN}
 C {lab_pin.sym} 620 -340 0 1 {name=l80 lab=VDD}
 T {cascode} 660 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -460 0 0 {name=MPB11 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -460 0 0 {name=MPB11 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -490 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 780 -460 0 0 {name=l82 lab=PB}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 780 -340 0 0 {name=l86 lab=PC}
 C {lab_pin.sym} 820 -310 0 1 {name=l87 lab=SN}
 C {lab_pin.sym} 820 -340 0 1 {name=l88 lab=VDD}
 T {cascode} 860 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -460 0 0 {name=MPB12 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -460 0 0 {name=MPB12 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -490 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 980 -460 0 0 {name=l90 lab=PB}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1020 -310 0 1 {name=l95 lab=SN}
 C {lab_pin.sym} 1020 -340 0 1 {name=l96 lab=VDD}
 T {cascode} 1060 -360 0 0 0.2 0.2 {}
 T {sink reference} 1400 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -900 0 0 {name=MPB13 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -900 0 0 {name=MPB13 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -930 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 1380 -900 0 0 {name=l98 lab=PB}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 1380 -620 0 0 {name=l106 lab=LIFT}
 C {lab_pin.sym} 1420 -590 0 1 {name=l107 lab=NB}
 C {lab_pin.sym} 1420 -620 0 1 {name=l108 lab=VSS}
 T {lifts MPC13 drain near SP and SN} 1460 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -500 0 0 {name=MNR W=8 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -500 0 0 {name=MNR W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -530 0 1 {name=l109 lab=NB}
 C {lab_pin.sym} 1380 -500 0 0 {name=l110 lab=NB}
 C {lab_pin.sym} 1420 -470 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1420 -500 0 1 {name=l112 lab=VSS}
-T {sink diode, L=8 for ro} 1460 -520 0 0 0.2 0.2 {}
+T {sink diode, 400 um2 for matching} 1460 -520 0 0 0.2 0.2 {}
 T {followers} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPFP W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,42 +287,42 @@ C {lab_pin.sym} 1780 30 0 1 {name=l153 lab=SN}
 C {lab_pin.sym} 1760 0 0 0 {name=l154 lab=VSS}
 T {R_U} 1810 -20 0 0 0.2 0.2 {}
 T {sinks, shunts and copies} 0 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MNSP W=8 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MNSP W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 470 0 1 {name=l155 lab=DP}
 C {lab_pin.sym} -20 500 0 0 {name=l156 lab=NB}
 C {lab_pin.sym} 20 530 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l158 lab=VSS}
 T {I_2 sink, matches MNR} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MNSN W=8 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MNSN W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 470 0 1 {name=l159 lab=DN}
 C {lab_pin.sym} 280 500 0 0 {name=l160 lab=NB}
 C {lab_pin.sym} 320 530 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 320 500 0 1 {name=l162 lab=VSS}
 T {I_2 sink, matches MNR} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MNHP W=60 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MNHP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 470 0 1 {name=l163 lab=SP}
 C {lab_pin.sym} 580 500 0 0 {name=l164 lab=DP}
 C {lab_pin.sym} 620 530 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 620 500 0 1 {name=l166 lab=VSS}
-T {shunt, 2 to 18 uA, 600 um2} 660 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 500 0 0 {name=MNHN W=60 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {shunt, 2 to 18 uA, W/L 1.5 for matching} 660 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 500 0 0 {name=MNHN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 470 0 1 {name=l167 lab=SN}
 C {lab_pin.sym} 880 500 0 0 {name=l168 lab=DN}
 C {lab_pin.sym} 920 530 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l170 lab=VSS}
-T {shunt, 2 to 18 uA, 600 um2} 960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 500 0 0 {name=MNCP W=60 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {shunt, 2 to 18 uA, W/L 1.5 for matching} 960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 500 0 0 {name=MNCP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 470 0 1 {name=l171 lab=CP}
 C {lab_pin.sym} 1180 500 0 0 {name=l172 lab=DP}
 C {lab_pin.sym} 1220 530 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l174 lab=VSS}
 T {copy of MNHP} 1260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 500 0 0 {name=MNCN W=60 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 500 0 0 {name=MNCN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 470 0 1 {name=l175 lab=CN}
 C {lab_pin.sym} 1480 500 0 0 {name=l176 lab=DN}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 0 350 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} -20 320 0 0 {name=l6 lab=VSS}
 T {R_SY, 0.35 V at 19.2 uA} 60 330 0 0 0.2 0.2 {}
 T {Tail sink, 5 units into 1:2 mirror} 400 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPBT1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPBT1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=PB}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 380 160 0 0 {name=l12 lab=PC}
 C {lab_pin.sym} 420 190 0 1 {name=l13 lab=TG}
 C {lab_pin.sym} 420 160 0 1 {name=l14 lab=VDD}
 T {unit cascode} 480 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPBT2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPBT2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l16 lab=PB}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 780 160 0 0 {name=l20 lab=PC}
 C {lab_pin.sym} 820 190 0 1 {name=l21 lab=TG}
 C {lab_pin.sym} 820 160 0 1 {name=l22 lab=VDD}
 T {unit cascode} 880 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPBT3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPBT3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=PB}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1180 160 0 0 {name=l28 lab=PC}
 C {lab_pin.sym} 1220 190 0 1 {name=l29 lab=TG}
 C {lab_pin.sym} 1220 160 0 1 {name=l30 lab=VDD}
 T {unit cascode} 1280 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MPBT4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MPBT4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=PB}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1580 160 0 0 {name=l36 lab=PC}
 C {lab_pin.sym} 1620 190 0 1 {name=l37 lab=TG}
 C {lab_pin.sym} 1620 160 0 1 {name=l38 lab=VDD}
 T {unit cascode} 1680 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPBT5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=MPBT5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2020 -30 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l40 lab=PB}

@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 510 0 1 {name=l25 lab=DP}
 C {lab_pin.sym} 20 480 0 1 {name=l26 lab=VSS}
 T {quad drain cascode} 80 490 0 0 0.2 0.2 {}
 T {I_CM and R_L on OUTP} 0 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MPBP1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MPBP1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l28 lab=PB}
@@ -75,7 +75,7 @@ C {lab_pin.sym} -20 960 0 0 {name=l32 lab=PC}
 C {lab_pin.sym} 20 990 0 1 {name=l33 lab=OUTP}
 C {lab_pin.sym} 20 960 0 1 {name=l34 lab=VDD}
 T {unit cascode} 80 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=MPBP2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=MPBP2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 770 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l36 lab=PB}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 380 960 0 0 {name=l40 lab=PC}
 C {lab_pin.sym} 420 990 0 1 {name=l41 lab=OUTP}
 C {lab_pin.sym} 420 960 0 1 {name=l42 lab=VDD}
 T {unit cascode} 480 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MPBP3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MPBP3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 770 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l44 lab=PB}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 780 960 0 0 {name=l48 lab=PC}
 C {lab_pin.sym} 820 990 0 1 {name=l49 lab=OUTP}
 C {lab_pin.sym} 820 960 0 1 {name=l50 lab=VDD}
 T {unit cascode} 880 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=MPBP4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=MPBP4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 770 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1180 800 0 0 {name=l52 lab=PB}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1180 960 0 0 {name=l56 lab=PC}
 C {lab_pin.sym} 1220 990 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 1220 960 0 1 {name=l58 lab=VDD}
 T {unit cascode} 1280 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 800 0 0 {name=MPBP5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 800 0 0 {name=MPBP5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 770 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1580 800 0 0 {name=l60 lab=PB}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 3220 510 0 1 {name=l109 lab=DN}
 C {lab_pin.sym} 3220 480 0 1 {name=l110 lab=VSS}
 T {quad drain cascode} 3280 490 0 0 0.2 0.2 {}
 T {I_CM and R_L on OUTN} 3200 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 800 0 0 {name=MPBN1 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 800 0 0 {name=MPBN1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3220 770 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 3180 800 0 0 {name=l112 lab=PB}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 3180 960 0 0 {name=l116 lab=PC}
 C {lab_pin.sym} 3220 990 0 1 {name=l117 lab=OUTN}
 C {lab_pin.sym} 3220 960 0 1 {name=l118 lab=VDD}
 T {unit cascode} 3280 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 800 0 0 {name=MPBN2 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 800 0 0 {name=MPBN2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3620 770 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 3580 800 0 0 {name=l120 lab=PB}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 3580 960 0 0 {name=l124 lab=PC}
 C {lab_pin.sym} 3620 990 0 1 {name=l125 lab=OUTN}
 C {lab_pin.sym} 3620 960 0 1 {name=l126 lab=VDD}
 T {unit cascode} 3680 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 800 0 0 {name=MPBN3 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 800 0 0 {name=MPBN3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4020 770 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 3980 800 0 0 {name=l128 lab=PB}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 3980 960 0 0 {name=l132 lab=PC}
 C {lab_pin.sym} 4020 990 0 1 {name=l133 lab=OUTN}
 C {lab_pin.sym} 4020 960 0 1 {name=l134 lab=VDD}
 T {unit cascode} 4080 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 800 0 0 {name=MPBN4 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 800 0 0 {name=MPBN4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4420 770 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 4380 800 0 0 {name=l136 lab=PB}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 4380 960 0 0 {name=l140 lab=PC}
 C {lab_pin.sym} 4420 990 0 1 {name=l141 lab=OUTN}
 C {lab_pin.sym} 4420 960 0 1 {name=l142 lab=VDD}
 T {unit cascode} 4480 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 800 0 0 {name=MPBN5 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 800 0 0 {name=MPBN5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4820 770 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 4780 800 0 0 {name=l144 lab=PB}

@@ -45,27 +45,29 @@ The core is not drawn yet, so no figure is extracted, and the model is not built
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_error | within +-4% | -2.11% | ss_hot | schematic | met (extracted core pending) |
-| nonlinearity | below 1% of FS | 0.25% | ff_cold | schematic | met |
-| nonlinearity_stretch | below 0.3% of FS | 0.25% | ff_cold | schematic | met |
-| feedthrough | 3 sigma within +-3% of FS | -4.07% | tt, 30 samples | schematic | pending |
-| bandwidth (Y = 0) | at least 300 kHz | 366 kHz | ss_hot | schematic | met (extracted core pending) |
+| gain_error | within +-4% | -2.23% | ss_hot | schematic | met (extracted core pending) |
+| nonlinearity | below 1% of FS | 0.23% | ff_cold | schematic | met |
+| nonlinearity_stretch | below 0.3% of FS | 0.23% | ff_cold | schematic | met |
+| feedthrough | 3 sigma within +-3% of FS | -2.89% | tt, 30 samples | schematic | met (extracted core pending) |
+| bandwidth (Y = 0) | at least 300 kHz | 337 kHz | ss_hot | schematic | met (extracted core pending) |
 | bandwidth_all_y (Y = 0, +-FS/2, +-FS) | at least 300 kHz | 61 kHz | ss_hot | schematic | pending |
-| supply_shift | below 0.5% of FS | 0.14% | ss_hot | schematic | met |
-| ota_phase_margin | at least 55 deg | 78.3 deg | ss_hot | schematic | met |
-| fvf_phase_margin | at least 55 deg | 65.4 deg | ss_cold | schematic | met |
+| supply_shift | below 0.5% of FS | 0.077% | ss_hot | schematic | met |
+| ota_phase_margin | at least 55 deg | 79.8 deg | ss_hot | schematic | met |
+| fvf_phase_margin | at least 55 deg | 74.3 deg | ss_cold | schematic | met |
 | supply_current | below 300 uA | 221 uA | tt | schematic | met |
 | supply current, EN low (printed) | | 0.018 uA | tt | schematic | |
-| output_noise (stretch) | below 0.1% of FS rms | 0.029% | ss_hot | schematic, .noise | met |
-| function_typical | at most 3% of FS | 2.29% | tt | schematic | met |
-| function | at most 5% of FS | 3.56% | ss_cold | schematic | met |
-| startup | at most 20 us | 39.4 us | ss_cold | schematic | pending |
+| output_noise (stretch) | below 0.1% of FS rms | 0.027% | ss_hot | schematic, .noise | met |
+| function_typical | at most 3% of FS | 2.77% | tt | schematic | met |
+| function | at most 5% of FS | 4.02% | ss_cold | schematic | met |
+| startup | at most 20 us | 44.8 us | ss_cold | schematic | pending |
 | model_agreement | at most 0.5% of FS | none | | model | pending |
 
-At ss_hot the bandwidth is 259 kHz at Y = +-FS/2 and 61 kHz at Y = +-FS (same run), because the
+At ss_hot the bandwidth is 242 kHz at Y = +-FS/2 and 61 kHz at Y = +-FS (same run), because the
 weak lower-pair device drives the quad source node. The own row
 `bandwidth_all_y` holds the whole Y range to the specification's 300 kHz. Open rows and unbuilt
-parts are listed, with their reasons, in `signoff/pending`.
+parts are listed, with their reasons, in `signoff/pending`. The worst transient error comes from
+the start-up tail in the first 40 us, so function_typical has little margin until start-up is
+mended.
 
 ## Sign-off
 

@@ -28,24 +28,24 @@ one corner.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -1.34% | -2.11% (ss_hot) | +-4% | schematic |
-| Nonlinearity | X swept at Y = +-FS | 0.18% of FS | 0.25% of FS (ff_cold) | 1% of FS | schematic |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -4.07% of FS (tt) | +-3% of FS | schematic |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.11% of FS | 0.14% of FS (ss_hot) | 0.5% of FS | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 366 kHz (ss_hot) | 300 kHz | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 259 kHz (ss_hot) | 300 kHz | schematic |
+| Gain error | best-fit slope, five Y values | -1.48% | -2.23% (ss_hot) | +-4% | schematic |
+| Nonlinearity | X swept at Y = +-FS | 0.15% of FS | 0.23% of FS (ff_cold) | 1% of FS | schematic |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.89% of FS (tt) | +-3% of FS | schematic |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.051% of FS | 0.077% of FS (ss_hot) | 0.5% of FS | schematic |
+| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 337 kHz (ss_hot) | 300 kHz | schematic |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 242 kHz (ss_hot) | 300 kHz | schematic |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 61 kHz (ss_hot) | 300 kHz | schematic |
-| Product error in a transient | 1 kHz sine on X, Y stepped | 2.29% of FS | 3.56% of FS (ss_cold) | 5% of FS (3% at tt) | schematic |
-| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.028% of FS rms | 0.029% of FS rms | 0.1% (stretch) | schematic |
-| Start-up | to 1% of FS, from VDD at 90% or EN | 30.2 us | 39.4 us (ss_cold) | 20 us | schematic |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 2.77% of FS | 4.02% of FS (ss_cold) | 5% of FS (3% at tt) | schematic |
+| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | schematic |
+| Start-up | to 1% of FS, from VDD at 90% or EN | 34.1 us | 44.8 us (ss_cold) | 20 us | schematic |
 | Supply current | inputs at zero | 221 uA | | 300 uA (tt) | schematic |
 | Supply current, EN low | | 0.018 uA | | | schematic |
-| Bias OTA phase margin | | 82.2 deg | 78.3 deg (ss_hot) | 55 deg | schematic |
-| Follower loop phase margin | inputs at -FS, 0, +FS | 67.6 deg | 65.4 deg (ss_cold) | 55 deg | schematic |
+| Bias OTA phase margin | | 83.8 deg | 79.8 deg (ss_hot) | 55 deg | schematic |
+| Follower loop phase margin | inputs at -FS, 0, +FS | 76.1 deg | 74.3 deg (ss_cold) | 55 deg | schematic |
 | Smallest quad VDS | over the dc sweeps | 0.28 V | 0.24 V (ss_hot) | | schematic |
-| Output range | X = Y = +-FS, tt | +-0.985 V | | | schematic |
+| Output range | X = Y = +-FS | +-0.984 V | | | schematic |
 
-Feedthrough, start-up and the bandwidth away from Y = 0 miss their limits in this release. Their
+Start-up and the bandwidth away from Y = 0 miss their limits in this release. Their
 status and reasons are kept in `signoff/pending`.
 
 ## Curves
