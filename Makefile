@@ -57,6 +57,15 @@ blocks: netlist
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/nowlan_quad/spec doc/plots
 
+# 200-sample mismatch run at tt, recorded in doc/mismatch.md
+mc200: netlist
+	signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200 --out build/signoff/mc200 > build/mc200.txt
+	@{ echo "# Mismatch run of 200 samples"; echo; \
+	   echo "Written by \`make mc200\` from \`signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200\`"; \
+	   echo "on the schematic, $$(date -u +%Y-%m-%d). The command printed:"; echo; \
+	   sed -n '1,2p' build/mc200.txt | sed 's/^/    /'; } > doc/mismatch.md
+	@cat doc/mismatch.md
+
 # gm/ID of one core pair at each corner
 gmid:
 	$(PYTHON) scripts/gmid.py doc/gmid.md
