@@ -13,7 +13,7 @@ xgmy VDD VSS PB PC YP YN AY BY gm
 xcore VDD AX BX SX AY BY SY TAIL DP DN S1 S2 core
 
 * diode levels and tail
-xlevels VDD VSS PB PC SX SY TAIL levels
+xlevels VDD VSS PB PC SX SY TAIL EN AX BX AY BY levels
 
 * folded output
 xout VDD VSS PB PC NC DP DN OUTP OUTN out

@@ -22,7 +22,8 @@ BIAS_STEP_Y = 170
 
 # levels and out sizes
 R_SX_L, R_SY_L = 294, 158
-SINK_W, SINK_L, SINK_NF = 500, 20, 5
+SINK_W, SINK_L, SINK_NF = 250, 10, 5
+TIMER_CAP = 56
 R_MIRROR_L = 362
 MIRROR_W, MIRROR_L, CASCODE_L, MIRROR_NF = 100, 4, 1, 4
 STEP_X, STEP_Y = 400, 160
@@ -246,7 +247,8 @@ def levels():
     sheet = Sheet(fet_note=(80, 10), part_note=(60, 10))
     sheet.mark(-400, -660)
     sheet.ports([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PB"), ("ipin", "PC"), ("iopin", "SX"),
-                 ("iopin", "SY"), ("iopin", "TAIL")], -600)
+                 ("iopin", "SY"), ("iopin", "TAIL"), ("ipin", "EN"), ("iopin", "AX"), ("iopin", "BX"),
+                 ("iopin", "AY"), ("iopin", "BY")], -600)
 
     # source levels
     sheet.text(0, -200, "Source levels")
@@ -262,6 +264,27 @@ def levels():
               "as MND, half of I_EE", nf=SINK_NF)
     sheet.fet("nfet", 3 * STEP_X, 3 * STEP_Y, "MNS2", SINK_W, SINK_L, "TAIL", "TG", "VSS", "VSS",
               "as MND, half of I_EE", nf=SINK_NF)
+
+    # precharge timer
+    x0 = 7 * STEP_X
+    sheet.text(x0, -200, "Precharge timer, one unit into C_T")
+    sheet.text(x0, -160, "The diode pairs are shorted until C_T reaches the inverter threshold, about 10 us "
+                         "after the bias is up, so both gates charge on 2 I_U and start from x = y = 0.")
+    unit_pairs(sheet, x0, 0, "R", 1, "RM", "TIMER", "charges C_T")
+    sheet.cap(x0, 3 * STEP_Y, "CT", TIMER_CAP, TIMER_CAP, "TIMER", "VSS", "C_T, about 6.3 pF")
+    sheet.fet("nfet", x0 + STEP_X, 3 * STEP_Y, "MTR", 1, 0.5, "TIMER", "EN_N", "VSS", "VSS", "resets C_T")
+    sheet.fet("pfet", x0 + 2 * STEP_X, 0, "MEP", 1, 0.5, "EN_N", "EN", "VDD", "VDD", "enable inverter")
+    sheet.fet("nfet", x0 + 2 * STEP_X, STEP_Y, "MEN", 1, 0.5, "EN_N", "EN", "VSS", "VSS", "enable inverter")
+
+    # precharge signal and switches
+    stages = [("TIMER", "PRE_1", 1, 4), ("PRE_1", "PRE_2", 1, 0.5), ("PRE_2", "PRE", 1, 0.5)]
+    for index, (source_net, drain_net, width, length) in enumerate(stages):
+        x = x0 + (3 + index) * STEP_X
+        note = "long L against crowbar current" if index == 0 else "inverter"
+        sheet.fet("pfet", x, 0, f"MIP{index + 1}", width, length, drain_net, source_net, "VDD", "VDD", note)
+        sheet.fet("nfet", x, STEP_Y, f"MIN{index + 1}", width, length, drain_net, source_net, "VSS", "VSS", note)
+    sheet.fet("nfet", x0 + 6 * STEP_X, 0, "MSX", 2, 0.5, "AX", "PRE", "BX", "VSS", "shorts the X diodes")
+    sheet.fet("nfet", x0 + 6 * STEP_X, STEP_Y, "MSY", 2, 0.5, "AY", "PRE", "BY", "VSS", "shorts the Y diodes")
     return sheet
 
 

@@ -41,7 +41,7 @@ BBY vdd by I=iu-v(iy)*1e-6
 
 * cells under test
 XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
-XLEVELS vdd_levels 0 pb pc sx sy tail_sink levels
+XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by levels
 XOUT vdd_out 0 pb pc nc dp_fold dn_fold outp outn out
 VTAIL tail tail_sink 0
 VDP dp_fold dp 0

@@ -28,19 +28,20 @@ one corner.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -1.48% | -2.23% (ss_hot) | +-4% | schematic |
+| Gain error | best-fit slope, five Y values | -1.62% | -2.35% (ss_hot) | +-4% | schematic |
 | Nonlinearity | X swept at Y = +-FS | 0.15% of FS | 0.23% of FS (ff_cold) | 1% of FS | schematic |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.89% of FS (tt) | +-3% of FS | schematic |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.051% of FS | 0.077% of FS (ss_hot) | 0.5% of FS | schematic |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | +2.68% of FS (tt) | +-3% of FS | schematic |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | | +2.84% of FS (tt) | +-3% of FS | schematic |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.051% of FS | 0.076% of FS (ss_hot) | 0.5% of FS | schematic |
 | Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 337 kHz (ss_hot) | 300 kHz | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 242 kHz (ss_hot) | 300 kHz | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 61 kHz (ss_hot) | 300 kHz | schematic |
-| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 2.77% of FS | 4.02% of FS (ss_cold) | 5% of FS (3% at tt) | schematic |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 247 kHz (ss_hot) | 300 kHz | schematic |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 62 kHz (ss_hot) | 300 kHz | schematic |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.75% of FS (ss_hot) | 5% of FS (3% at tt) | schematic |
 | Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | schematic |
-| Start-up | to 1% of FS, from VDD at 90% or EN | 34.1 us | 44.8 us (ss_cold) | 20 us | schematic |
+| Start-up | to 1% of FS, from VDD at 90% or EN | 18.6 us | 23.0 us (ss_hot) | 20 us | schematic |
 | Supply current | inputs at zero | 221 uA | | 300 uA (tt) | schematic |
 | Supply current, EN low | | 0.018 uA | | | schematic |
-| Bias OTA phase margin | | 83.8 deg | 79.8 deg (ss_hot) | 55 deg | schematic |
+| Bias OTA phase margin | | 83.8 deg | 79.9 deg (ss_hot) | 55 deg | schematic |
 | Follower loop phase margin | inputs at -FS, 0, +FS | 76.1 deg | 74.3 deg (ss_cold) | 55 deg | schematic |
 | Smallest quad VDS | over the dc sweeps | 0.28 V | 0.24 V (ss_hot) | | schematic |
 | Output range | X = Y = +-FS | +-0.984 V | | | schematic |
@@ -61,8 +62,9 @@ Vy = +1 V the weak lower-pair device feeds the quad source node, whose pole sits
 
 ![Start-up at tt](plots/startup_tt.png)
 
-Start-up after a 10 us supply ramp and after EN rises at 10 us. With X = Y = +FS the output
-first saturates and then settles as the weak X diode's gate node charges.
+Start-up after a 10 us supply ramp and after EN rises at 10 us. Each diode pair is shorted
+until a timer releases it about 8 us after the bias is up, and the output then settles as the weak
+diode gates move to their levels.
 
 The curves are drawn by `scripts/plots.py` from the files of a sign-off run
 (`make plots` after `make test`).
@@ -71,4 +73,5 @@ The curves are drawn by `scripts/plots.py` from the files of a sign-off run
 
 EN high enables the IP. EN low pulls PB and PC to VDD and the bias OTA output and NC to VSS, so
 every current stops and both outputs fall to 0 V through R_L. The bias loop starts by itself
-from a supply ramp and from EN rising.
+from a supply ramp and from EN rising. EN low also resets the precharge timer, so every start
+shorts the diode pairs until the bias has settled.
