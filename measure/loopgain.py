@@ -165,6 +165,15 @@ def margins(folder, loop_count, point_count):
     return result
 
 
+def ngspice_failed(log):
+    """True when an ngspice log reports an error or an interrupted simulation."""
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if text.startswith("error") or "simulation interrupted" in text or "no simulations run" in text:
+            return True
+    return False
+
+
 def main(argv=None):
     import argparse
     import os
@@ -234,7 +243,7 @@ def main(argv=None):
     print(f"loopgain: {len(loops)} loops at {len(points)} points, deck {deck_path}")
     result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
     (folder / "loopgain.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+    if result.returncode != 0 or ngspice_failed(result.stdout + result.stderr):
         raise DataError(f"ngspice failed, see {folder / 'loopgain.log'}")
 
     found = margins(folder, len(loops), len(points))

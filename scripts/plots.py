@@ -18,17 +18,22 @@ def figure():
     return fig, axis
 
 
+def finish(fig, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def transfer(run, target):
     fig, axis = figure()
     for name in SWEEPS:
         rows = np.loadtxt(run / "dc" / "tt" / f"dc_{name}")
         axis.plot(rows[:, 1], rows[:, 7], label=f"Vy = {float(name):+.1f} V")
-    axis.set_xlabel("Vx (V)")
-    axis.set_ylabel("V(OUTP) - V(OUTN) (V)")
-    axis.set_title("DC transfer, tt, schematic")
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(target / "transfer_tt.png")
+    finish(fig, axis, "Vx (V)", "V(OUTP) - V(OUTN) (V)", "DC transfer, tt, schematic",
+           target / "transfer_tt.png")
 
 
 def response(run, target):
@@ -39,12 +44,8 @@ def response(run, target):
     axis.axhline(-3, color="gray", linewidth=0.8)
     axis.set_xlim(1e3, 1e8)
     axis.set_ylim(-40, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("Y to output, normalised (dB)")
-    axis.set_title("Y to output at Vx = +1 V, ss_hot, schematic")
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(target / "response_ss_hot.png")
+    finish(fig, axis, "frequency (Hz)", "Y to output, normalised (dB)",
+           "Y to output at Vx = +1 V, ss_hot, schematic", target / "response_ss_hot.png")
 
 
 def startup(run, target):
@@ -53,12 +54,8 @@ def startup(run, target):
     labels = ("supply ramp, inputs 0", "supply ramp, X = Y = +FS", "EN, inputs 0", "EN, X = Y = +FS")
     for column, label in enumerate(labels):
         axis.plot(rows[:, 0] * 1e6, rows[:, 2 * column + 1], label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V(OUTP) - V(OUTN) (V)")
-    axis.set_title("Start-up, tt, schematic")
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(target / "startup_tt.png")
+    finish(fig, axis, "time (us)", "V(OUTP) - V(OUTN) (V)", "Start-up, tt, schematic",
+           target / "startup_tt.png")
 
 
 def main(argv):

@@ -264,3 +264,10 @@ def test_break_loops_rejects_unknown():
         loopgain.break_loops(text, "a", [("m2", 1)], "a_lb")
     with pytest.raises(data.DataError):
         loopgain.break_loops(text, "a", [("m1", 9)], "a_lb")
+
+
+def test_ngspice_failed_reads_errors_only():
+    assert loopgain.ngspice_failed("Error: unknown subckt: x1 a b c\n")
+    assert loopgain.ngspice_failed("note\n    Simulation interrupted due to error!\n")
+    assert not loopgain.ngspice_failed("Warning: xh.xdut.xbias.mirror: IKR too small\nDoing analysis\n")
+    assert not loopgain.ngspice_failed("")
