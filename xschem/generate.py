@@ -23,7 +23,8 @@ BIAS_STEP_Y = 170
 # levels and out sizes
 R_SX_L, R_SY_L = 294, 158
 SINK_W, SINK_L, SINK_NF = 250, 10, 5
-TIMER_CAP = 56
+TIMER_CAP = 45
+TIMER_SINK_W = 50
 R_MIRROR_L = 362
 MIRROR_W, MIRROR_L, CASCODE_L, MIRROR_NF = 100, 4, 1, 4
 STEP_X, STEP_Y = 400, 160
@@ -267,24 +268,24 @@ def levels():
 
     # precharge timer
     x0 = 7 * STEP_X
-    sheet.text(x0, -200, "Precharge timer, one unit into C_T")
-    sheet.text(x0, -160, "The diode pairs are shorted until C_T reaches the inverter threshold, about 10 us "
-                         "after the bias is up, so both gates charge on 2 I_U and start from x = y = 0.")
-    unit_pairs(sheet, x0, 0, "R", 1, "RM", "TIMER", "charges C_T")
-    sheet.cap(x0, 3 * STEP_Y, "CT", TIMER_CAP, TIMER_CAP, "TIMER", "VSS", "C_T, about 6.3 pF")
-    sheet.fet("nfet", x0 + STEP_X, 3 * STEP_Y, "MTR", 1, 0.5, "TIMER", "EN_N", "VSS", "VSS", "resets C_T")
-    sheet.fet("pfet", x0 + 2 * STEP_X, 0, "MEP", 1, 0.5, "EN_N", "EN", "VDD", "VDD", "enable inverter")
-    sheet.fet("nfet", x0 + 2 * STEP_X, STEP_Y, "MEN", 1, 0.5, "EN_N", "EN", "VSS", "VSS", "enable inverter")
+    sheet.text(x0, -200, "Precharge timer, C_T discharged by a copy of the tail reference")
+    sheet.text(x0, -160, "The diode pairs are shorted until C_T falls to the inverter threshold. The discharge "
+                         "starts only when the tail sink is on, so both gates charge on 2 I_U and start from "
+                         "x = y = 0.")
+    sheet.cap(x0, 3 * STEP_Y, "CT", TIMER_CAP, TIMER_CAP, "TIMER", "VDD", "C_T to VDD, follows the supply ramp")
+    sheet.fet("pfet", x0 + STEP_X, 0, "MTR", 1, 0.5, "TIMER", "EN", "VDD", "VDD", "resets C_T while EN is low")
+    sheet.fet("nfet", x0 + STEP_X, 3 * STEP_Y, "MTD", TIMER_SINK_W, SINK_L, "TIMER", "TG", "VSS", "VSS",
+              "one finger of MND, about 1.9 uA")
 
     # precharge signal and switches
-    stages = [("TIMER", "PRE_1", 1, 4), ("PRE_1", "PRE_2", 1, 0.5), ("PRE_2", "PRE", 1, 0.5)]
+    stages = [("TIMER", "PRE_1", 1, 4), ("PRE_1", "PRE", 1, 0.5)]
     for index, (source_net, drain_net, width, length) in enumerate(stages):
-        x = x0 + (3 + index) * STEP_X
+        x = x0 + (2 + index) * STEP_X
         note = "long L against crowbar current" if index == 0 else "inverter"
         sheet.fet("pfet", x, 0, f"MIP{index + 1}", width, length, drain_net, source_net, "VDD", "VDD", note)
         sheet.fet("nfet", x, STEP_Y, f"MIN{index + 1}", width, length, drain_net, source_net, "VSS", "VSS", note)
-    sheet.fet("nfet", x0 + 6 * STEP_X, 0, "MSX", 2, 0.5, "AX", "PRE", "BX", "VSS", "shorts the X diodes")
-    sheet.fet("nfet", x0 + 6 * STEP_X, STEP_Y, "MSY", 2, 0.5, "AY", "PRE", "BY", "VSS", "shorts the Y diodes")
+    sheet.fet("nfet", x0 + 4 * STEP_X, 0, "MSX", 2, 0.5, "AX", "PRE", "BX", "VSS", "shorts the X diodes")
+    sheet.fet("nfet", x0 + 4 * STEP_X, STEP_Y, "MSY", 2, 0.5, "AY", "PRE", "BY", "VSS", "shorts the Y diodes")
     return sheet
 
 

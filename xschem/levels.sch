@@ -120,100 +120,65 @@ C {lab_pin.sym} 1180 480 0 0 {name=l56 lab=TG}
 C {lab_pin.sym} 1220 510 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1220 480 0 1 {name=l58 lab=VSS}
 T {as MND, half of I_EE} 1280 490 0 0 0.2 0.2 {}
-T {Precharge timer, one unit into C_T} 2800 -200 0 0 0.2 0.2 {}
-T {The diode pairs are shorted until C_T reaches the inverter threshold, about 10 us after the bias is up, so both gates charge on 2 I_U and start from x = y = 0.} 2800 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MPBR1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {Precharge timer, C_T discharged by a copy of the tail reference} 2800 -200 0 0 0.2 0.2 {}
+T {The diode pairs are shorted until C_T falls to the inverter threshold. The discharge starts only when the tail sink is on, so both gates charge on 2 I_U and start from x = y = 0.} 2800 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 480 0 0 {name=CT model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 450 0 1 {name=l59 lab=TIMER}
+C {lab_pin.sym} 2800 510 0 1 {name=l60 lab=VDD}
+T {C_T to VDD, follows the supply ramp} 2860 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 0 0 0 {name=MTR W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2820 -30 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 2780 0 0 0 {name=l60 lab=PB}
-C {lab_pin.sym} 2820 30 0 1 {name=l61 lab=RM}
-C {lab_pin.sym} 2820 0 0 1 {name=l62 lab=VDD}
-T {unit source, charges C_T} 2880 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 160 0 0 {name=MPCR1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 3220 -30 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 3180 0 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} 3220 30 0 1 {name=l63 lab=TIMER}
+C {lab_pin.sym} 3220 0 0 1 {name=l64 lab=VDD}
+T {resets C_T while EN is low} 3280 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 480 0 0 {name=MTD W=50 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2820 130 0 1 {name=l63 lab=RM}
-C {lab_pin.sym} 2780 160 0 0 {name=l64 lab=PC}
-C {lab_pin.sym} 2820 190 0 1 {name=l65 lab=TIMER}
-C {lab_pin.sym} 2820 160 0 1 {name=l66 lab=VDD}
-T {unit cascode} 2880 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 480 0 0 {name=CT model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 450 0 1 {name=l67 lab=TIMER}
-C {lab_pin.sym} 2800 510 0 1 {name=l68 lab=VSS}
-T {C_T, about 6.3 pF} 2860 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 480 0 0 {name=MTR W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 3220 450 0 1 {name=l65 lab=TIMER}
+C {lab_pin.sym} 3180 480 0 0 {name=l66 lab=TG}
+C {lab_pin.sym} 3220 510 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 3220 480 0 1 {name=l68 lab=VSS}
+T {one finger of MND, about 1.9 uA} 3280 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 0 0 0 {name=MIP1 W=1 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3220 450 0 1 {name=l69 lab=TIMER}
-C {lab_pin.sym} 3180 480 0 0 {name=l70 lab=EN_N}
-C {lab_pin.sym} 3220 510 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 3220 480 0 1 {name=l72 lab=VSS}
-T {resets C_T} 3280 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 0 0 0 {name=MEP W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 3620 -30 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 3580 0 0 0 {name=l70 lab=TIMER}
+C {lab_pin.sym} 3620 30 0 1 {name=l71 lab=PRE_1}
+C {lab_pin.sym} 3620 0 0 1 {name=l72 lab=VDD}
+T {long L against crowbar current} 3680 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 160 0 0 {name=MIN1 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3620 -30 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 3580 0 0 0 {name=l74 lab=EN}
-C {lab_pin.sym} 3620 30 0 1 {name=l75 lab=EN_N}
-C {lab_pin.sym} 3620 0 0 1 {name=l76 lab=VDD}
-T {enable inverter} 3680 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 160 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 3620 130 0 1 {name=l73 lab=PRE_1}
+C {lab_pin.sym} 3580 160 0 0 {name=l74 lab=TIMER}
+C {lab_pin.sym} 3620 190 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 3620 160 0 1 {name=l76 lab=VSS}
+T {long L against crowbar current} 3680 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 0 0 0 {name=MIP2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3620 130 0 1 {name=l77 lab=EN_N}
-C {lab_pin.sym} 3580 160 0 0 {name=l78 lab=EN}
-C {lab_pin.sym} 3620 190 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 3620 160 0 1 {name=l80 lab=VSS}
-T {enable inverter} 3680 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 0 0 0 {name=MIP1 W=1 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 4020 -30 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 3980 0 0 0 {name=l78 lab=PRE_1}
+C {lab_pin.sym} 4020 30 0 1 {name=l79 lab=PRE}
+C {lab_pin.sym} 4020 0 0 1 {name=l80 lab=VDD}
+T {inverter} 4080 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 160 0 0 {name=MIN2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4020 -30 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 3980 0 0 0 {name=l82 lab=TIMER}
-C {lab_pin.sym} 4020 30 0 1 {name=l83 lab=PRE_1}
-C {lab_pin.sym} 4020 0 0 1 {name=l84 lab=VDD}
-T {long L against crowbar current} 4080 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 160 0 0 {name=MIN1 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 4020 130 0 1 {name=l81 lab=PRE}
+C {lab_pin.sym} 3980 160 0 0 {name=l82 lab=PRE_1}
+C {lab_pin.sym} 4020 190 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 4020 160 0 1 {name=l84 lab=VSS}
+T {inverter} 4080 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 0 0 0 {name=MSX W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4020 130 0 1 {name=l85 lab=PRE_1}
-C {lab_pin.sym} 3980 160 0 0 {name=l86 lab=TIMER}
-C {lab_pin.sym} 4020 190 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 4020 160 0 1 {name=l88 lab=VSS}
-T {long L against crowbar current} 4080 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 0 0 0 {name=MIP2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {lab_pin.sym} 4420 -30 0 1 {name=l85 lab=AX}
+C {lab_pin.sym} 4380 0 0 0 {name=l86 lab=PRE}
+C {lab_pin.sym} 4420 30 0 1 {name=l87 lab=BX}
+C {lab_pin.sym} 4420 0 0 1 {name=l88 lab=VSS}
+T {shorts the X diodes} 4480 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 160 0 0 {name=MSY W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4420 -30 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 4380 0 0 0 {name=l90 lab=PRE_1}
-C {lab_pin.sym} 4420 30 0 1 {name=l91 lab=PRE_2}
-C {lab_pin.sym} 4420 0 0 1 {name=l92 lab=VDD}
-T {inverter} 4480 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 160 0 0 {name=MIN2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4420 130 0 1 {name=l93 lab=PRE_2}
-C {lab_pin.sym} 4380 160 0 0 {name=l94 lab=PRE_1}
-C {lab_pin.sym} 4420 190 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 4420 160 0 1 {name=l96 lab=VSS}
-T {inverter} 4480 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 0 0 0 {name=MIP3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4820 -30 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 4780 0 0 0 {name=l98 lab=PRE_2}
-C {lab_pin.sym} 4820 30 0 1 {name=l99 lab=PRE}
-C {lab_pin.sym} 4820 0 0 1 {name=l100 lab=VDD}
-T {inverter} 4880 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 160 0 0 {name=MIN3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4820 130 0 1 {name=l101 lab=PRE}
-C {lab_pin.sym} 4780 160 0 0 {name=l102 lab=PRE_2}
-C {lab_pin.sym} 4820 190 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 4820 160 0 1 {name=l104 lab=VSS}
-T {inverter} 4880 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 0 0 0 {name=MSX W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 5220 -30 0 1 {name=l105 lab=AX}
-C {lab_pin.sym} 5180 0 0 0 {name=l106 lab=PRE}
-C {lab_pin.sym} 5220 30 0 1 {name=l107 lab=BX}
-C {lab_pin.sym} 5220 0 0 1 {name=l108 lab=VSS}
-T {shorts the X diodes} 5280 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 160 0 0 {name=MSY W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 5220 130 0 1 {name=l109 lab=AY}
-C {lab_pin.sym} 5180 160 0 0 {name=l110 lab=PRE}
-C {lab_pin.sym} 5220 190 0 1 {name=l111 lab=BY}
-C {lab_pin.sym} 5220 160 0 1 {name=l112 lab=VSS}
-T {shorts the Y diodes} 5280 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4420 130 0 1 {name=l89 lab=AY}
+C {lab_pin.sym} 4380 160 0 0 {name=l90 lab=PRE}
+C {lab_pin.sym} 4420 190 0 1 {name=l91 lab=BY}
+C {lab_pin.sym} 4420 160 0 1 {name=l92 lab=VSS}
+T {shorts the Y diodes} 4480 170 0 0 0.2 0.2 {}

@@ -30,15 +30,15 @@ one corner.
 |---|---|---|---|---|---|
 | Gain error | best-fit slope, five Y values | -1.62% | -2.35% (ss_hot) | +-4% | schematic |
 | Nonlinearity | X swept at Y = +-FS | 0.15% of FS | 0.23% of FS (ff_cold) | 1% of FS | schematic |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | +2.68% of FS (tt) | +-3% of FS | schematic |
-| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | | +2.84% of FS (tt) | +-3% of FS | schematic |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.61% of FS (tt) | +-3% of FS | schematic |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | | +2.76% of FS (tt) | +-3% of FS | schematic |
 | Output shift, 4.5 to 5.5 V | fixed inputs | 0.051% of FS | 0.076% of FS (ss_hot) | 0.5% of FS | schematic |
 | Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 337 kHz (ss_hot) | 300 kHz | schematic |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 247 kHz (ss_hot) | 300 kHz | schematic |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 62 kHz (ss_hot) | 300 kHz | schematic |
 | Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.75% of FS (ss_hot) | 5% of FS (3% at tt) | schematic |
 | Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | schematic |
-| Start-up | to 1% of FS, from VDD at 90% or EN | 18.6 us | 23.0 us (ss_hot) | 20 us | schematic |
+| Start-up | to 1% of FS, from VDD at 90% or EN | 19.0 us | 23.4 us (ss_hot) | 20 us | schematic |
 | Supply current | inputs at zero | 221 uA | | 300 uA (tt) | schematic |
 | Supply current, EN low | | 0.018 uA | | | schematic |
 | Bias OTA phase margin | | 83.8 deg | 79.9 deg (ss_hot) | 55 deg | schematic |
@@ -63,7 +63,7 @@ Vy = +1 V the weak lower-pair device feeds the quad source node, whose pole sits
 ![Start-up at tt](plots/startup_tt.png)
 
 Start-up after a 10 us supply ramp and after EN rises at 10 us. Each diode pair is shorted
-until a timer releases it about 8 us after the bias is up, and the output then settles as the weak
+until a timer releases it about 6 us after the tail sink is on, and the output then settles as the weak
 diode gates move to their levels.
 
 The curves are drawn by `scripts/plots.py` from the files of a sign-off run

@@ -12,12 +12,15 @@ through the gate capacitance of the lower pair and the quad. The weak diode node
 recover on 1.6 uA.
 
 Fix: the levels cell shorts each diode pair (AX to BX, AY to BY) while a timer runs, so both gates
-of a pair charge on 2 I_U and start from x = y = 0. The timer is one unit current into a 6.3 pF
-MIM capacitor, reset while EN is low, and releases the pairs about 8 us after the bias is up. The
-tail sink devices were cut to W = 250, L = 10 (W/L 25, a quarter of the gate area), so TAIL
-settles before the release. This cost about 0.15% of gain error.
+of a pair charge on 2 I_U and start from x = y = 0. The timer is a 4 pF MIM capacitor to VDD,
+which follows the supply ramp and is held at VDD while EN is low. A one-finger copy of the tail
+reference (about 1.9 uA) discharges it, so the release comes about 6 us after the tail sink is on,
+whatever the order of supply and enable. The tail sink devices were cut to W = 250, L = 10
+(W/L 25, a quarter of the gate area), so TAIL settles early. This cost about 0.15% of gain error.
+A first timer, one unit current charging 6.3 pF from the bias, gave the same start-up times but
+needed an enable inverter and a standing source.
 
-Start-up now takes 18.6 us at tt, 15.5 us at ff_cold, 22.2 us at ss_cold and 23.0 us at ss_hot
-(signoff run of the schematic). The slow corners still miss 20 us, because their bias comes up
-later and their weak diodes settle more slowly. A timer that follows the bias settling, or a
-precharge to each gate's own level, is the next step.
+Start-up now takes 19.0 us at tt, 15.5 us at ff_cold, 22.7 us at ss_cold and 23.4 us at ss_hot
+(signoff run of the schematic). The slow corners still miss 20 us after EN, because their bias
+restarts more slowly and the shorted pairs charge 130 pF on 2 I_U only. A boost current into the
+shorted pairs during the precharge made the zero-input cases move and was not kept.
