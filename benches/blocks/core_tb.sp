@@ -10,7 +10,7 @@
 * unit pair of the bias stand-in
 .subckt unitpair vdd pb pc d
 XMB m pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 XMC d pc m vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 .ends
