@@ -105,7 +105,7 @@ testbenches in `benches/` are plain ngspice decks. Their figures are computed by
 package, which has its own tests in `tests/`.
 
 `.ci/run` installs the Python packages and calls `make test`. The last whole CI run, on a clean
-clone with an empty HOME, took 100 s on 8 cores, nearly all of it the sign-off run.
+clone with an empty HOME, took 118 s on 8 cores, nearly all of it the sign-off run.
 
 ## Documents
 
