@@ -8,7 +8,7 @@ T {nowlan_quad bias} -400 -900 0 0 0.6 0.6 {}
 T {The start-up sources sit on the middle tap of R_B (0.6 V), which doubles the start-up current.
 In operation their gate-source voltage is 0.6 V, well below threshold.} 2540 300 0 0 0.25 0.25 {}
 T {The PC stack uses the unit size of MPB so that PC tracks PB.
-PC sits about 0.55 V below PB, which leaves MPB 0.2 V above its saturation voltage.} 1540 780 0 0 0.25 0.25 {}
+PC sits about 0.81 V below PB, which leaves MPB 0.35 V above its saturation voltage at tt.} 1540 780 0 0 0.25 0.25 {}
 T {Typed out by xschem/generate.py. Edit the generator, not this file.} -400 -860 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=VSS}

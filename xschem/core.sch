@@ -272,4 +272,4 @@ C {lab_pin.sym} 2380 480 0 0 {name=l142 lab=AX}
 C {lab_pin.sym} 2420 510 0 1 {name=l143 lab=S2}
 C {lab_pin.sym} 2420 480 0 1 {name=l144 lab=S2}
 T {1/4 of quad device, half X diode W/L} 2480 490 0 0 0.2 0.2 {}
-T {P-well to deep n-well junctions are left out. The PDK pw2dn diode pulls its anode to ground in ngspice, which breaks the dc point.} 0 -300 0 0 0.2 0.2 {}
+T {P-well to deep n-well junctions are left out. The PDK pw2dn diode pulls its anode to ground in ngspice, so the top netlist adds their estimated capacitance on SX, SY, TAIL, S1 and S2.} 0 -300 0 0 0.2 0.2 {}

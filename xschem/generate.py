@@ -37,8 +37,8 @@ def bias():
     sheet.text(-400, -900, "nowlan_quad bias", 0.6)
     sheet.text(2540, 300, "The start-up sources sit on the middle tap of R_B (0.6 V), which doubles the start-up "
                "current.\nIn operation their gate-source voltage is 0.6 V, well below threshold.", 0.25)
-    sheet.text(1540, 780, "The PC stack uses the unit size of MPB so that PC tracks PB.\nPC sits about 0.55 V below "
-               "PB, which leaves MPB 0.2 V above its saturation voltage.", 0.25)
+    sheet.text(1540, 780, "The PC stack uses the unit size of MPB so that PC tracks PB.\nPC sits about 0.81 V below "
+               "PB, which leaves MPB 0.35 V above its saturation voltage at tt.", 0.25)
 
     sheet.mark(-400, -860)
     sheet.ports([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VREF"), ("ipin", "EN"), ("opin", "PB"),
@@ -232,7 +232,7 @@ def core():
 
     # well junctions left out
     sheet.text(0, -300, "P-well to deep n-well junctions are left out. The PDK pw2dn diode pulls its anode to "
-               "ground in ngspice, which breaks the dc point.")
+               "ground in ngspice, so the top netlist adds their estimated capacitance on SX, SY, TAIL, S1 and S2.")
     return sheet
 
 

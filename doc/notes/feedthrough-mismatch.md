@@ -2,7 +2,8 @@
 
 The first 30-sample run gave a 3 sigma feedthrough of -4.07% of FS at tt, against the 3% limit.
 Each of the four feedthrough points had an output sigma of 7 to 9.5 mV. A sensitivity run
-(a 1 mV VT shift on one device at a time, X = 0 and Y = +FS, tt) gave, in mV of output per mV:
+outside the project's benches (a 1 mV VT shift on one device at a time with ngspice's alter,
+X = 0 and Y = +FS, tt, schematic) gave, in mV of output per mV:
 
 | Device | Sensitivity | Area (um2) |
 |---|---|---|
@@ -19,7 +20,8 @@ made most of the sigma, while the weak-inversion core stayed within its budget.
 
 Fix: the shunts and copies run at W/L = 1.5 (W = 30, L = 20), which halves their gm/ID at the same
 area. The I_2 sinks and their reference diode grew to 400 um2 (W = L = 20), and the unit source
-MPB_u to W = 8, L = 16 (128 um2, same W/L). The 30-sample run now gives -2.89% of FS at tt.
+MPB_u to W = 8, L = 16 (128 um2, same W/L). The 30-sample run then gave -2.89% of FS at tt, and gives -2.61% in the last signoff run with the
+later start-up changes (schematic). `make mc200` gives -2.70% to +2.76%.
 
 An I_2 sink of W = 500 um picked up by mistake made the start-up 7 us slower, because its gate
 node is charged by one unit current. The sink is 20 um wide.

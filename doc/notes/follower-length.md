@@ -10,3 +10,6 @@ follower drain brings the worst margin to 67.6 degrees at tt.
 The sink reference cascode fed its NMOS diode at about 1 V, far from the I_1 cascodes' drain
 voltage, so its error did not track I_1. A diode-connected lift device now holds it near the
 source-node level.
+
+The figures come from the transconductor testbench and its loop-gain runs at tt on the schematic.
+The signed-off follower margin is now 74.3 degrees or more over the corners (fvf bench, signoff run).

@@ -4,7 +4,7 @@ The p-well to deep n-well junctions of the core were first drawn as the kit's
 sky130_fd_pr__model__parasitic__diode_pw2dn. In ngspice 45 with the combined library, that model
 pulled its anode to ground: with 19.2 uA fed into SX through 34 kohm, SX sat at a few millivolts
 and the whole multiplier lost its gain (-98% in the dc bench). With area or perimeter alone the
-operating point failed with a singular matrix.
+operating point failed with a singular matrix. (dc bench at tt and a lone-diode run, schematic.)
 
 Fix: the diodes are left out of the core schematic. The top netlist carries the estimated junction
 capacitance of each p-well as a capacitor to VDD (the deep n-well) until the core is drawn and
