@@ -96,12 +96,14 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make blocks` | the block testbenches of bias, gm and core at tt |
 | `make gmid` | gm/ID of one core device at each corner, written to `doc/gmid.md` |
 | `make mc200` | the 200-sample mismatch run at tt, recorded in `doc/mismatch.md` |
-| `make schematics` | types the leaf schematics out again from `xschem/generate.py` |
 | `make plots` | draws the datasheet curves from the last sign-off run |
 
-The leaf schematics in `xschem/` are typed out by `xschem/generate.py`, so you edit the generator
-and not the `.sch` files. The top level `netlist/nowlan_quad.spice` is written by hand. The
-testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
+The leaf schematics in `xschem/` are the sources of the five cells. You open and edit them in xschem
+with the project setup (`xschem --rcfile xschem/xschemrc xschem/bias.sch`). Each sheet draws one
+current branch a column, with VDD at the top and VSS at the bottom, and each device carries the
+reason for its size beside it. Every wire must reach a named label or pin, because `make netlist`
+rejects a netlist with an unnamed net. The top level `netlist/nowlan_quad.spice` is written by hand.
+The testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
 package, which has its own tests in `tests/`.
 
 `.ci/run` installs the Python packages and calls `make test`. The last whole CI run, on a clean
