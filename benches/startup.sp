@@ -19,10 +19,11 @@ vfull full 0 1
 set num_threads=1
 save ramp0p ramp0n ramp1p ramp1n en0p en0n en1p en1n
 tran 20n 100u 0 50n
-let ramp0 = v(ramp0p) - v(ramp0n)
-let ramp1 = v(ramp1p) - v(ramp1n)
-let en0 = v(en0p) - v(en0n)
-let en1 = v(en1p) - v(en1n)
-wrdata startup.txt ramp0 ramp1 en0 en1
+
+* write OUTP, OUTN and their difference for each case
+foreach case ramp0 ramp1 en0 en1
+  let difference = v({$case}p) - v({$case}n)
+  wrdata startup_{$case}.txt v({$case}p) v({$case}n) difference
+end
 .endc
 .end

@@ -15,6 +15,7 @@ from .data import DataError, print_figure, read_table
 FULL_SCALE = 1.0
 TRAN_WINDOWS = [(30e-6, 1.2e-3), (1.23e-3, 2.2e-3), (2.23e-3, 3.2e-3)]
 STARTUP_CASES = {"ramp0": 9e-6, "ramp1": 9e-6, "en0": 10e-6, "en1": 10e-6}
+STARTUP_SIGNALS = ("OUTP", "OUTN", "difference")
 AC_POINTS = {"0": "bandwidth_khz", "0.5": "bandwidth_yhalf_khz", "-0.5": "bandwidth_yneghalf_khz",
              "1": "bandwidth_yfull_khz", "-1": "bandwidth_yneg_full_khz"}
 PSR_POINTS = 7
@@ -75,14 +76,22 @@ def tran(folder):
 
 
 def startup(folder):
-    rows = np.array(read_table(folder / "startup.txt", 8))
-    time = rows[:, 0]
-    settle = []
-    for column, (name, start) in enumerate(STARTUP_CASES.items()):
-        value = timing.settle_time(time, rows[:, 2 * column + 1], start, 0.01 * FULL_SCALE)
-        print_figure(f"settle_{name}_us", value * 1e6)
-        settle.append(value * 1e6)
-    print_figure("settle_us", highest(settle))
+    worst = []
+    for name, start in STARTUP_CASES.items():
+        path = folder / f"startup_{name}.txt"
+        rows = np.array(read_table(path, 2 * len(STARTUP_SIGNALS)))
+        time = rows[:, 0]
+        if not all(np.array_equal(time, rows[:, 2 * index]) for index in range(len(STARTUP_SIGNALS))):
+            raise DataError(f"{path}: signals do not share one time axis")
+        settle = []
+        for index, signal in enumerate(STARTUP_SIGNALS):
+            try:
+                settle.append(timing.settle_time(time, rows[:, 2 * index + 1], start, 0.01 * FULL_SCALE))
+            except DataError as error:
+                raise DataError(f"{path}: {signal}: {error}") from None
+        worst.append(highest(settle) * 1e6)
+        print_figure(f"settle_{name}_us", worst[-1])
+    print_figure("settle_us", highest(worst))
 
 
 def lowest(values):

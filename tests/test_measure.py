@@ -147,6 +147,16 @@ def test_settle_time_never():
         timing.settle_time(t, np.sin(40 * t), 0.0, 0.01)
 
 
+def test_settle_time_late_in_run():
+    t = np.linspace(0, 100e-6, 10001)
+    late = np.where(t < 70e-6, 0.0, 1.0)
+    assert timing.settle_time(t, late, 10e-6, 0.01) == pytest.approx(60e-6, rel=0.001)
+    # settled over less than a fifth of the span after the start
+    too_late = np.where(t < 85e-6, 0.0, 1.0)
+    with pytest.raises(data.DataError):
+        timing.settle_time(t, too_late, 10e-6, 0.01)
+
+
 def test_signed_worst_both_orders():
     assert timing.signed_worst([0.5, -2.0, 1.0]) == -2.0
     assert timing.signed_worst([-2.0, 0.5, 3.0]) == 3.0

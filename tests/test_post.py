@@ -108,16 +108,92 @@ def test_tran_known(tmp_path, capsys):
     assert figures(capsys)["product_error_pct"] == pytest.approx(1.0)
 
 
-def test_startup_worst(tmp_path, capsys):
+def startup_files(folder, late=None, final=(1.9, 0.9)):
+    """Write the four cases, each signal 0.5 V below its final value until its own delay."""
+    late = late or {}
     t = np.linspace(0, 100e-6, 5001)
-    cases = []
-    for delay in (9e-6 + 3e-6, 9e-6 + 5e-6, 10e-6 + 2e-6, 10e-6 + 1e-6):
-        cases.append(np.where(t < delay, 0.0, 0.5))
-    write(tmp_path / "startup.txt", t, *cases)
+    for case, start in post.STARTUP_CASES.items():
+        delays = late.get(case, (1e-6, 1e-6, 1e-6))
+        signals = []
+        for delay, value in zip(delays, (final[0], final[1], final[0] - final[1])):
+            signals.append(np.where(t < start + delay, value - 0.5, value))
+        write(folder / f"startup_{case}.txt", t, *signals)
+
+
+def test_startup_known(tmp_path, capsys):
+    startup_files(tmp_path, {"ramp0": (3e-6, 2e-6, 1e-6), "ramp1": (2e-6, 5e-6, 4e-6),
+                             "en0": (1e-6, 1e-6, 2e-6), "en1": (6e-6, 1e-6, 1e-6)})
     post.startup(tmp_path)
     got = figures(capsys)
+    assert got["settle_ramp0_us"] == pytest.approx(3.0, abs=0.05)
     assert got["settle_ramp1_us"] == pytest.approx(5.0, abs=0.05)
-    assert got["settle_us"] == pytest.approx(5.0, abs=0.05)
+    assert got["settle_en0_us"] == pytest.approx(2.0, abs=0.05)
+    assert got["settle_en1_us"] == pytest.approx(6.0, abs=0.05)
+    assert got["settle_us"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_startup_worst_both_orders(tmp_path, capsys):
+    startup_files(tmp_path, {"ramp1": (7e-6, 1e-6, 1e-6), "en0": (1e-6, 4e-6, 1e-6)})
+    post.startup(tmp_path)
+    assert figures(capsys)["settle_us"] == pytest.approx(7.0, abs=0.05)
+    startup_files(tmp_path, {"ramp1": (4e-6, 1e-6, 1e-6), "en0": (1e-6, 7e-6, 1e-6)})
+    post.startup(tmp_path)
+    got = figures(capsys)
+    assert got["settle_ramp1_us"] == pytest.approx(4.0, abs=0.05)
+    assert got["settle_us"] == pytest.approx(7.0, abs=0.05)
+
+
+@pytest.mark.parametrize("signal", range(3))
+def test_startup_one_signal_late(tmp_path, capsys, signal):
+    # inputs at zero: the difference stays at zero while OUTP or OUTN is still moving
+    delays = [1e-6, 1e-6, 1e-6]
+    delays[signal] = 8e-6
+    startup_files(tmp_path, {"en0": tuple(delays)}, final=(1.44, 1.44))
+    post.startup(tmp_path)
+    got = figures(capsys)
+    assert got["settle_en0_us"] == pytest.approx(8.0, abs=0.05)
+    assert got["settle_ramp0_us"] == pytest.approx(1.0, abs=0.05)
+    assert got["settle_us"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_startup_never_settles(tmp_path):
+    startup_files(tmp_path, {"ramp1": (1e-6, 88e-6, 1e-6)})
+    with pytest.raises(post.DataError, match="OUTN"):
+        post.startup(tmp_path)
+
+
+def test_startup_missing_case(tmp_path):
+    startup_files(tmp_path)
+    (tmp_path / "startup_en1.txt").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.startup(tmp_path)
+
+
+def test_startup_garbled(tmp_path):
+    startup_files(tmp_path)
+    path = tmp_path / "startup_ramp0.txt"
+    lines = path.read_text().splitlines()
+    for garbled in (lines[100].replace("e", "x", 1), " ".join(lines[100].split()[:4])):
+        path.write_text("\n".join(lines[:100] + [garbled] + lines[101:]) + "\n")
+        with pytest.raises(post.DataError):
+            post.startup(tmp_path)
+
+
+def test_startup_time_axes_differ(tmp_path):
+    startup_files(tmp_path)
+    path = tmp_path / "startup_en1.txt"
+    rows = np.loadtxt(path)
+    rows[:, 2] += 1e-9
+    path.write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+    with pytest.raises(post.DataError, match="time axis"):
+        post.startup(tmp_path)
+
+
+def test_startup_needs_a_file_per_case(tmp_path):
+    t = np.linspace(0, 100e-6, 501)
+    write(tmp_path / "startup.txt", t, t, t, t, t)
+    with pytest.raises(post.DataError, match="missing"):
+        post.startup(tmp_path)
 
 
 def test_main_rejects_unknown(tmp_path):
