@@ -76,13 +76,13 @@ T {1/8 of X diode,
 T {1/8 of X diode,
 16,000 um2} 1291.25 1206 0 0 0.2 0.2 {}
 T {Y diode pair, own p-well on SY} 1740 640 0 0 0.4 0.4 {}
-T {Y diode,
-4,000 um2} 1831.25 906 0 0 0.2 0.2 {}
-T {Y diode,
-4,000 um2} 2131.25 906 0 0 0.2 0.2 {}
-T {P-well to deep n-well junctions are left out. The PDK pw2dn diode pulls its anode to
-ground in ngspice, so the top netlist adds their estimated capacitance on SX, SY, TAIL,
-S1 and S2.} 1740 1160 0 0 0.25 0.25 {}
+T {half of Y diode,
+8,000 um2 a side} 1831.25 906 0 0 0.2 0.2 {}
+T {half of Y diode,
+8,000 um2 a side} 2131.25 906 0 0 0.2 0.2 {}
+T {P-well to deep n-well junctions are left out: the kit's pw2dn diode pulls its anode to
+ground in ngspice. The extraction of the drawn core (layout/core.tcl) carries them as
+capacitors from SX, SY, TAIL, S1 and S2 to VDD.} 1740 1160 0 0 0.25 0.25 {}
 N 20 -90 20 -30 {}
 N 20 30 20 80 {}
 N 20 0 20 30 {}
@@ -463,3 +463,31 @@ C {lab_pin.sym} 1280 1260 0 1 {name=l27 lab=SX}
 C {lab_pin.sym} 1820 760 0 1 {name=l28 lab=AY}
 C {lab_pin.sym} 2120 760 0 1 {name=l29 lab=BY}
 C {lab_pin.sym} 2120 960 0 1 {name=l30 lab=SY}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 240 0 0 {name=ML1B W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 210 0 1 {name=l31 lab=S1}
+C {lab_pin.sym} 920 270 0 1 {name=l32 lab=TAIL}
+C {lab_pin.sym} 880 240 0 0 {name=l33 lab=AY}
+C {lab_pin.sym} 920 240 0 1 {name=l34 lab=TAIL}
+T {as ML1} 931.25 266 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 240 0 0 {name=ML2B W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2720 210 0 1 {name=l35 lab=S2}
+C {lab_pin.sym} 2720 270 0 1 {name=l36 lab=TAIL}
+C {lab_pin.sym} 2680 240 0 0 {name=l37 lab=BY}
+C {lab_pin.sym} 2720 240 0 1 {name=l38 lab=TAIL}
+T {as ML2} 2731.25 266 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 880 0 0 {name=MYA2 W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 850 0 1 {name=l39 lab=AY}
+C {lab_pin.sym} 2420 910 0 1 {name=l40 lab=SY}
+C {lab_pin.sym} 2380 880 0 0 {name=l41 lab=AY}
+C {lab_pin.sym} 2420 880 0 1 {name=l42 lab=SY}
+T {as MYA} 2431.25 906 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 880 0 0 {name=MYB2 W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2720 850 0 1 {name=l43 lab=BY}
+C {lab_pin.sym} 2720 910 0 1 {name=l44 lab=SY}
+C {lab_pin.sym} 2680 880 0 0 {name=l45 lab=BY}
+C {lab_pin.sym} 2720 880 0 1 {name=l46 lab=SY}
+T {as MYB} 2731.25 906 0 0 0.2 0.2 {}

@@ -20,7 +20,9 @@ T {cascode} 991.25 186 0 0 0.2 0.2 {}
 T {unit} 1231.25 26 0 0 0.2 0.2 {}
 T {cascode} 1231.25 186 0 0 0.2 0.2 {}
 T {Follower, sink, shunt and well of the SP side} -60 290 0 0 0.3 0.3 {}
-T {L=4 so VSG
+T {320 um2, its VT
+error is the input
+offset; L=8 so VSG
 ignores VSD} 31.25 426 0 0 0.2 0.2 {}
 T {I_2 sink,
 matches MNR} 31.25 666 0 0 0.2 0.2 {}
@@ -30,11 +32,12 @@ T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 666 0 0 0.2 0.2 {}
 T {n-well of MPFP,
 estimated area} 855 692 0 0 0.2 0.2 {}
-T {Mirror to ION} 1440 -160 0 0 0.4 0.4 {}
+T {Mirror 1:2 to ION} 1440 -160 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 26 0 1 0.2 0.2 {}
-T {cascode diode,
-L=4 avoids isub} 1608.75 186 0 1 0.2 0.2 {}
+T {cascode diode, L=1:
+MNC* keeps 0.56 V
+at +-FS, ss, -40 C} 1608.75 186 0 1 0.2 0.2 {}
 T {matches MPMP} 1931.25 26 0 0 0.2 0.2 {}
 T {matches MPKP} 1931.25 186 0 0 0.2 0.2 {}
 T {copy of MNHP} 1631.25 666 0 0 0.2 0.2 {}
@@ -53,7 +56,9 @@ T {cascode} 991.25 1386 0 0 0.2 0.2 {}
 T {unit} 1231.25 1226 0 0 0.2 0.2 {}
 T {cascode} 1231.25 1386 0 0 0.2 0.2 {}
 T {Follower, sink, shunt and well of the SN side} -60 1490 0 0 0.3 0.3 {}
-T {L=4 so VSG
+T {320 um2, its VT
+error is the input
+offset; L=8 so VSG
 ignores VSD} 31.25 1626 0 0 0.2 0.2 {}
 T {I_2 sink,
 matches MNR} 31.25 1866 0 0 0.2 0.2 {}
@@ -63,11 +68,12 @@ T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 1866 0 0 0.2 0.2 {}
 T {n-well of MPFN,
 estimated area} 855 1892 0 0 0.2 0.2 {}
-T {Mirror to IOP} 1440 1040 0 0 0.4 0.4 {}
+T {Mirror 1:2 to IOP} 1440 1040 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 1226 0 1 0.2 0.2 {}
-T {cascode diode,
-L=4 avoids isub} 1608.75 1386 0 1 0.2 0.2 {}
+T {cascode diode, L=1:
+MNC* keeps 0.56 V
+at +-FS, ss, -40 C} 1608.75 1386 0 1 0.2 0.2 {}
 T {matches MPMN} 1931.25 1226 0 0 0.2 0.2 {}
 T {matches MPKN} 1931.25 1386 0 0 0.2 0.2 {}
 T {copy of MNHN} 1631.25 1866 0 0 0.2 0.2 {}
@@ -171,10 +177,6 @@ N 520 640 520 670 {}
 N 520 670 520 760 {}
 N 840 240 840 610 {}
 N 840 670 840 760 {}
-N 1620 -80 1620 -30 {}
-N 1920 -80 1920 -30 {}
-N 1620 -30 1620 0 {}
-N 1920 -30 1920 0 {}
 N 1510 160 1620 160 {}
 N 1920 160 2030 160 {}
 N 1660 0 1680 0 {}
@@ -281,10 +283,6 @@ N 520 1840 520 1870 {}
 N 520 1870 520 1960 {}
 N 840 1440 840 1810 {}
 N 840 1870 840 1960 {}
-N 1620 1120 1620 1170 {}
-N 1920 1120 1920 1170 {}
-N 1620 1170 1620 1200 {}
-N 1920 1170 1920 1200 {}
 N 1510 1360 1620 1360 {}
 N 1920 1360 2030 1360 {}
 N 1660 1200 1680 1200 {}
@@ -387,7 +385,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPB6 W=8 L=16 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPC6 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPFP W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPFP W=40 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 640 0 0 {name=MNSP W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -397,11 +395,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/diode.sym} 840 640 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 0 0 1 {name=MPMP W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 160 0 1 {name=MPKP W=50 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 160 0 1 {name=MPKP W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=MPOP W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 160 0 0 {name=MPLP W=50 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 160 0 0 {name=MPLP W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 640 0 0 {name=MNCP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +427,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MPB12 W=8 L=16 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1360 0 0 {name=MPC12 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MPFN W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MPFN W=40 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1840 0 0 {name=MNSN W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -439,11 +437,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/diode.sym} 840 1840 0 0 {name=DWN model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1200 0 1 {name=MPMN W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1360 0 1 {name=MPKN W=50 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1360 0 1 {name=MPKN W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1200 0 0 {name=MPON W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1360 0 0 {name=MPLN W=50 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1360 0 0 {name=MPLN W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1840 0 0 {name=MNCN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -559,3 +557,106 @@ C {lab_pin.sym} 2800 950 0 1 {name=l91 lab=DEG8}
 C {lab_pin.sym} 2780 1100 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 2800 1050 0 1 {name=l93 lab=DEG9}
 C {lab_pin.sym} 2800 1180 0 1 {name=l94 lab=SN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 0 0 0 {name=MPOP2 W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 30 0 1 {name=l95 lab=OP2}
+C {lab_pin.sym} 2140 0 0 0 {name=l96 lab=GP}
+C {lab_pin.sym} 2180 0 0 1 {name=l97 lab=VDD}
+T {second output, I_O = 2 I_M} 2191.25 26 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 160 0 0 {name=MPLP2 W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 130 0 1 {name=l98 lab=OP2}
+C {lab_pin.sym} 2180 190 0 1 {name=l99 lab=ION}
+C {lab_pin.sym} 2140 160 0 0 {name=l100 lab=CP}
+C {lab_pin.sym} 2180 160 0 1 {name=l101 lab=VDD}
+T {matches MPKP} 2191.25 186 0 0 0.2 0.2 {}
+N 2100 1120 2180 1120 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 1200 0 0 {name=MPON2 W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1230 0 1 {name=l102 lab=ON2}
+C {lab_pin.sym} 2140 1200 0 0 {name=l103 lab=GN}
+C {lab_pin.sym} 2180 1200 0 1 {name=l104 lab=VDD}
+T {second output, I_O = 2 I_M} 2191.25 1226 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 1360 0 0 {name=MPLN2 W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 1330 0 1 {name=l105 lab=ON2}
+C {lab_pin.sym} 2180 1390 0 1 {name=l106 lab=IOP}
+C {lab_pin.sym} 2140 1360 0 0 {name=l107 lab=CN}
+C {lab_pin.sym} 2180 1360 0 1 {name=l108 lab=VDD}
+T {matches MPKN} 2191.25 1386 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -30 0 0 {name=l201 lab=EMP}
+C {lab_pin.sym} 1620 0 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 1920 -30 0 1 {name=l203 lab=EOP}
+C {lab_pin.sym} 1920 0 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 2180 -30 0 1 {name=l205 lab=EOP2}
+T {Degeneration of the P mirror, 2 R_U a device} 2980 -190 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3000 -90 0 1 {name=l206 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3000 -60 0 0 {name=RGMP1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2980 -60 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3000 20 0 0 {name=RGMP2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2980 20 0 0 {name=l208 lab=VSS}
+N 3000 -30 3000 -10 {}
+C {lab_pin.sym} 3000 50 0 1 {name=l209 lab=EMP}
+T {R_U} 3015 -86 0 0 0.2 0.2 {}
+T {R_U} 3015 -6 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3160 -90 0 1 {name=l210 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3160 -60 0 0 {name=RGOP1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3140 -60 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3160 20 0 0 {name=RGOP2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3140 20 0 0 {name=l212 lab=VSS}
+N 3160 -30 3160 -10 {}
+C {lab_pin.sym} 3160 50 0 1 {name=l213 lab=EOP}
+T {R_U} 3175 -86 0 0 0.2 0.2 {}
+T {R_U} 3175 -6 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3320 -90 0 1 {name=l214 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3320 -60 0 0 {name=RGOP21 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -60 0 0 {name=l215 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3320 20 0 0 {name=RGOP22 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 20 0 0 {name=l216 lab=VSS}
+N 3320 -30 3320 -10 {}
+C {lab_pin.sym} 3320 50 0 1 {name=l217 lab=EOP2}
+T {R_U} 3335 -86 0 0 0.2 0.2 {}
+T {R_U} 3335 -6 0 0 0.2 0.2 {}
+T {sources of MPMP, MPOP, MPOP2: 2 R_U each,
+gm R near 2 cuts each mirror's VT error by 3} 2980 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1170 0 0 {name=l218 lab=EMN}
+C {lab_pin.sym} 1620 1200 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 1920 1170 0 1 {name=l220 lab=EON}
+C {lab_pin.sym} 1920 1200 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 2180 1170 0 1 {name=l222 lab=EON2}
+T {Degeneration of the N mirror, 2 R_U a device} 2980 1010 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3000 1110 0 1 {name=l223 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3000 1140 0 0 {name=RGMN1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2980 1140 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3000 1220 0 0 {name=RGMN2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2980 1220 0 0 {name=l225 lab=VSS}
+N 3000 1170 3000 1190 {}
+C {lab_pin.sym} 3000 1250 0 1 {name=l226 lab=EMN}
+T {R_U} 3015 1114 0 0 0.2 0.2 {}
+T {R_U} 3015 1194 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3160 1110 0 1 {name=l227 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3160 1140 0 0 {name=RGON1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3140 1140 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3160 1220 0 0 {name=RGON2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3140 1220 0 0 {name=l229 lab=VSS}
+N 3160 1170 3160 1190 {}
+C {lab_pin.sym} 3160 1250 0 1 {name=l230 lab=EON}
+T {R_U} 3175 1114 0 0 0.2 0.2 {}
+T {R_U} 3175 1194 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3320 1110 0 1 {name=l231 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3320 1140 0 0 {name=RGON21 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 1140 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3320 1220 0 0 {name=RGON22 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 1220 0 0 {name=l233 lab=VSS}
+N 3320 1170 3320 1190 {}
+C {lab_pin.sym} 3320 1250 0 1 {name=l234 lab=EON2}
+T {R_U} 3335 1114 0 0 0.2 0.2 {}
+T {R_U} 3335 1194 0 0 0.2 0.2 {}
+T {sources of MPMN, MPON, MPON2: 2 R_U each,
+gm R near 2 cuts each mirror's VT error by 3} 2980 1290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3000 -30 0 1 {name=l301 lab=EMPH}
+C {lab_pin.sym} 3160 -30 0 1 {name=l302 lab=EOPH}
+C {lab_pin.sym} 3320 -30 0 1 {name=l303 lab=EOP2H}
+C {lab_pin.sym} 3000 1170 0 1 {name=l304 lab=EMNH}
+C {lab_pin.sym} 3160 1170 0 1 {name=l305 lab=EONH}
+C {lab_pin.sym} 3320 1170 0 1 {name=l306 lab=EON2H}

@@ -25,15 +25,6 @@ T {unit cascode} 731.25 186 0 0 0.2 0.2 {}
 T {unit source,
 I_CM} 971.25 26 0 0 0.2 0.2 {}
 T {unit cascode} 971.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 1211.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 1211.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 1451.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 1451.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 1691.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 1691.25 186 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 435 586 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 435 686 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 435 786 0 0 0.2 0.2 {}
@@ -60,15 +51,6 @@ T {unit cascode} 3031.25 186 0 0 0.2 0.2 {}
 T {unit source,
 I_CM} 3271.25 26 0 0 0.2 0.2 {}
 T {unit cascode} 3271.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 3511.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 3511.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 3751.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 3751.25 186 0 0 0.2 0.2 {}
-T {unit source,
-I_CM} 3991.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 3991.25 186 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 2735 586 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 2735 686 0 0 0.2 0.2 {}
 T {R_U, 1/6 of R_L} 2735 786 0 0 0.2 0.2 {}
@@ -137,35 +119,12 @@ N 960 30 960 80 {}
 N 960 80 960 130 {}
 N 960 160 1070 160 {}
 N 960 190 960 460 {}
-N 1200 -80 1200 -30 {}
-N 1200 -30 1200 0 {}
-N 1200 30 1200 80 {}
-N 1200 80 1200 130 {}
-N 1200 160 1310 160 {}
-N 1200 190 1200 460 {}
-N 1440 -80 1440 -30 {}
-N 1440 -30 1440 0 {}
-N 1440 30 1440 80 {}
-N 1440 80 1440 130 {}
-N 1440 160 1550 160 {}
-N 1440 190 1440 460 {}
-N 1680 -80 1680 -30 {}
-N 1680 -30 1680 0 {}
-N 1680 30 1680 80 {}
-N 1680 80 1680 130 {}
-N 1680 160 1790 160 {}
-N 1680 190 1680 460 {}
 N 720 80 960 80 {}
 N 960 80 1200 80 {}
-N 1200 80 1440 80 {}
-N 1440 80 1680 80 {}
 N 420 390 420 460 {}
 N 420 460 720 460 {}
 N 720 460 960 460 {}
-N 960 460 1200 460 {}
-N 1200 460 1440 460 {}
-N 1440 460 1680 460 {}
-N 1680 460 1720 460 {}
+N 960 460 1000 460 {}
 N 420 460 420 530 {}
 N 420 590 420 610 {}
 N 420 610 420 630 {}
@@ -222,35 +181,12 @@ N 3260 30 3260 80 {}
 N 3260 80 3260 130 {}
 N 3260 160 3370 160 {}
 N 3260 190 3260 460 {}
-N 3500 -80 3500 -30 {}
-N 3500 -30 3500 0 {}
-N 3500 30 3500 80 {}
-N 3500 80 3500 130 {}
-N 3500 160 3610 160 {}
-N 3500 190 3500 460 {}
-N 3740 -80 3740 -30 {}
-N 3740 -30 3740 0 {}
-N 3740 30 3740 80 {}
-N 3740 80 3740 130 {}
-N 3740 160 3850 160 {}
-N 3740 190 3740 460 {}
-N 3980 -80 3980 -30 {}
-N 3980 -30 3980 0 {}
-N 3980 30 3980 80 {}
-N 3980 80 3980 130 {}
-N 3980 160 4090 160 {}
-N 3980 190 3980 460 {}
 N 3020 80 3260 80 {}
 N 3260 80 3500 80 {}
-N 3500 80 3740 80 {}
-N 3740 80 3980 80 {}
 N 2720 390 2720 460 {}
 N 2720 460 3020 460 {}
 N 3020 460 3260 460 {}
-N 3260 460 3500 460 {}
-N 3500 460 3740 460 {}
-N 3740 460 3980 460 {}
-N 3980 460 4020 460 {}
+N 3260 460 3300 460 {}
 N 2720 460 2720 530 {}
 N 2720 590 2720 610 {}
 N 2720 610 2720 630 {}
@@ -292,18 +228,6 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 0 0 0 {name=MPBP2 W=8 L=16 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 160 0 0 {name=MPCP2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 0 0 0 {name=MPBP3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 160 0 0 {name=MPCP3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 0 0 0 {name=MPBP4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 160 0 0 {name=MPCP4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 0 0 0 {name=MPBP5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 160 0 0 {name=MPCP5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_2p85.sym} 420 560 0 0 {name=RLP1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 420 660 0 0 {name=RLP2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 420 760 0 0 {name=RLP3 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
@@ -329,18 +253,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 0 0 0 {name=MPBN2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 160 0 0 {name=MPCN2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 0 0 0 {name=MPBN3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3480 160 0 0 {name=MPCN3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3720 0 0 0 {name=MPBN4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3720 160 0 0 {name=MPCN4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3960 0 0 0 {name=MPBN5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3960 160 0 0 {name=MPCN5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2720 560 0 0 {name=RLN1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2720 660 0 0 {name=RLN2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
@@ -368,15 +280,12 @@ C {lab_pin.sym} 920 160 0 0 {name=l17 lab=PC}
 C {lab_pin.sym} 1070 160 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 1160 0 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 1160 160 0 0 {name=l20 lab=PC}
-C {lab_pin.sym} 1310 160 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1400 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1400 160 0 0 {name=l23 lab=PC}
-C {lab_pin.sym} 1550 160 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} 1640 0 0 0 {name=l25 lab=PB}
 C {lab_pin.sym} 1640 160 0 0 {name=l26 lab=PC}
-C {lab_pin.sym} 1790 160 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1680 80 0 1 {name=l28 lab=CMP}
-C {lab_pin.sym} 1720 460 0 1 {name=l29 lab=OUTP}
+C {lab_pin.sym} 960 80 0 1 {name=l28 lab=CMP}
+C {lab_pin.sym} 1000 460 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 400 560 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 660 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 610 0 1 {name=l32 lab=LP1}
@@ -406,15 +315,12 @@ C {lab_pin.sym} 3220 160 0 0 {name=l55 lab=PC}
 C {lab_pin.sym} 3370 160 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 3460 0 0 0 {name=l57 lab=PB}
 C {lab_pin.sym} 3460 160 0 0 {name=l58 lab=PC}
-C {lab_pin.sym} 3610 160 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 3700 0 0 0 {name=l60 lab=PB}
 C {lab_pin.sym} 3700 160 0 0 {name=l61 lab=PC}
-C {lab_pin.sym} 3850 160 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 3940 0 0 0 {name=l63 lab=PB}
 C {lab_pin.sym} 3940 160 0 0 {name=l64 lab=PC}
-C {lab_pin.sym} 4090 160 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 3980 80 0 1 {name=l66 lab=CMN}
-C {lab_pin.sym} 4020 460 0 1 {name=l67 lab=OUTN}
+C {lab_pin.sym} 3260 80 0 1 {name=l66 lab=CMN}
+C {lab_pin.sym} 3300 460 0 1 {name=l67 lab=OUTN}
 C {lab_pin.sym} 2700 560 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 2700 660 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 2720 610 0 1 {name=l70 lab=LN1}
@@ -426,3 +332,5 @@ C {lab_pin.sym} 2700 960 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 2720 910 0 1 {name=l76 lab=LN4}
 C {lab_pin.sym} 2700 1060 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 2720 1010 0 1 {name=l78 lab=LN5}
+T {Two units. The standing current I_B of the levels cell reaches OUTP through the fold.} 640 -120 0 0 0.2 0.2 {}
+T {Two units. The standing current I_B of the levels cell reaches OUTN through the fold.} 2940 -120 0 0 0.2 0.2 {}

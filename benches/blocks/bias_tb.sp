@@ -2,7 +2,7 @@
 .include corner.spice
 .include ../../xschem/bias.spice
 
-.param vsup=5 tramp=10u toff=60u ton=80u
+.param vsup={vdd} tramp=10u toff=60u ton=80u
 
 .subckt unit vddl pb pc d
 xb mid pb vddl vddl sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625

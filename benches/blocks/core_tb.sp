@@ -16,7 +16,7 @@ XMC d pc m vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 .ends
 
 * supplies, with ammeters for levels and out
-VDD vdd 0 5
+VDD vdd 0 {vdd}
 VLEVELS vdd vdd_levels 0
 VOUT vdd vdd_out 0
 
@@ -31,17 +31,17 @@ EPC pc 0 vol='v(pb)-0.81'
 * NC puts DP and DN near 1.05 V at zero input
 VNC nc 0 {vnc}
 
-* gm stand-ins, 1 V on ix or iy is 1 uA
+* gm stand-ins, 1 V on ix or iy is 2 uA, I_O = 2 I_U
 VIX ix 0 0
 VIY iy 0 0 ac 1
-BAX vdd ax I=iu+v(ix)*1e-6
-BBX vdd bx I=iu-v(ix)*1e-6
-BAY vdd ay I=iu+v(iy)*1e-6
-BBY vdd by I=iu-v(iy)*1e-6
+BAX vdd ax I=2*iu+v(ix)*2e-6
+BBX vdd bx I=2*iu-v(ix)*2e-6
+BAY vdd ay I=2*iu+v(iy)*2e-6
+BBY vdd by I=2*iu-v(iy)*2e-6
 
 * cells under test
 XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
-XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by levels
+XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by s1 s2 levels
 XOUT vdd_out 0 pb pc nc dp_fold dn_fold outp outn out
 VTAIL tail tail_sink 0
 VDP dp_fold dp 0

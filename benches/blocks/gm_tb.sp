@@ -3,8 +3,9 @@
 .include ../../xschem/gm.spice
 
 * supplies
-vdd vdd 0 5
-vddb vddb 0 5
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+.csparam vsupply=vdd
 
 * bias stand-in, master of five unit pairs
 xmb1 mid1 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
@@ -89,8 +90,8 @@ meas dc gm_err_m05 find err at=-0.5
 meas dc gm_err_p05 find err at=0.5
 meas dc gm_err_p1 find err at=1
 let sum_err_max = vecmax(abs(sumerr))
-let vsd_source_min = 5 - vecmax(v(xgm.sp))
-let vsd_upper_min = 5 - vecmax(v(xgm.midp))
+let vsd_source_min = vsupply - vecmax(v(xgm.sp))
+let vsd_upper_min = vsupply - vecmax(v(xgm.midp))
 let vsd_cascode_min = vecmin(v(xgm.midp) - v(xgm.sp))
 let vsd_follower_min = vecmin(v(xgm.sp) - v(xgm.dp))
 print sum_err_max vsd_source_min vsd_upper_min vsd_cascode_min vsd_follower_min
