@@ -7,13 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all schematics netlist sim test unit signoff gmid clean
+.PHONY: all netlist layout sim test unit signoff gmid clean
 
 all: netlist
-
-# type out the leaf schematics from xschem/generate.py
-schematics:
-	$(PYTHON) xschem/generate.py
 
 netlist: $(NETLISTS)
 
@@ -24,6 +20,17 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 	@! grep -n -E '\bnet[0-9]+\b' $@ || { echo "netlist of $* has unnamed nets"; rm -f $@; exit 1; }
 
+# the drawn core: the kit's devices placed and wired by layout/core.tcl in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	@test -s $@ || { echo "layout/core.tcl wrote no $@"; tail -20 build/layout/core.log; exit 1; }
+	@grep '^core:' build/layout/core.log
+
 # main job: the product transient at the typical corner
 sim: netlist
 	signoff sim signoff/nowlan_quad.toml tran --corner tt
@@ -31,13 +38,13 @@ sim: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
@@ -47,24 +54,49 @@ BLOCKS := bias gm core
 blocks: netlist
 	@for block in $(BLOCKS); do \
 	  mkdir -p build/blocks/$$block; \
-	  printf '.lib %s tt\n.temp 27\n' "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" > build/blocks/$$block/corner.spice; \
+	  printf '.lib %s tt\n.temp 27\n.param vdd=5\n' "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" > build/blocks/$$block/corner.spice; \
 	  echo "block bench $$block"; \
 	  (cd build/blocks/$$block && ngspice -b ../../../benches/blocks/$${block}_tb.sp > $${block}_tb.log 2>&1) || exit 1; \
-	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block/$${block}_tb.log || true; \
+	  ! grep -i -E '^error|error:' build/blocks/$$block/$${block}_tb.log || { echo "block bench $$block: ngspice error"; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block/$${block}_tb.log || { echo "block bench $$block printed no figures"; exit 1; }; \
 	done
 
 # datasheet curves from the last sign-off run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/nowlan_quad/spec doc/plots
 
-# 200-sample mismatch run at tt, recorded in doc/mismatch.md
-mc200: netlist
-	signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200 --out build/signoff/mc200 > build/mc200.txt
-	@{ echo "# Mismatch run of 200 samples"; echo; \
-	   echo "Written by \`make mc200\` from \`signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200\`"; \
-	   echo "on the schematic, $$(date -u +%Y-%m-%d). The command printed:"; echo; \
-	   sed -n '1,2p' build/mc200.txt | sed 's/^/    /'; } > doc/mismatch.md
+# 200-sample mismatch runs at tt and ss_cold, recorded in doc/mismatch.md
+# A missed row makes signoff exit 1, and the run must still be recorded, so each run is judged by
+# its printed feedthrough row instead.
+MISMATCH_CORNERS := tt ss_cold
+
+.PHONY: mc200 crossings
+
+mc200: netlist layout
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  echo "mc200: 200 samples at $$corner"; \
+	  signoff sim signoff/nowlan_quad.toml mc --corner $$corner --samples 200 --out build/mismatch/$$corner \
+	    > build/mismatch/$$corner.txt 2>&1; \
+	  grep -q "^row feedthrough, .* at $$corner, 3sigma of 200 samples" build/mismatch/$$corner.txt || \
+	    { cat build/mismatch/$$corner.txt; echo "mc200: no feedthrough row over 200 samples at $$corner"; exit 1; }; \
+	done
+	@{ echo "# Mismatch runs of 200 samples"; echo; \
+	   echo "Written by \`make mc200\` on $$(date -u +%Y-%m-%d), with the extracted core. The sign-off holds the"; \
+	   echo "feedthrough to 3 sigma of 30 samples at tt. These runs repeat the mc testbench with 200 fixed-seed"; \
+	   echo "samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh most."; \
+	   for corner in $(MISMATCH_CORNERS); do \
+	     echo; echo "## $$corner"; echo; \
+	     echo "\`signoff sim signoff/nowlan_quad.toml mc --corner $$corner --samples 200\` printed:"; echo; \
+	     grep -E "^(mc $$corner mismatch:|row feedthrough,)" build/mismatch/$$corner.txt | sed 's/^/    /'; \
+	   done; } > doc/mismatch.md
 	@cat doc/mismatch.md
+
+# block and dc benches at the corner crossings, recorded in doc/crossings.md
+CROSSINGS_OUT ?= build/crossings
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) doc/crossings.md
 
 # gm/ID of one core pair at each corner
 gmid:

@@ -6,7 +6,8 @@ pulled its anode to ground: with 19.2 uA fed into SX through 34 kohm, SX sat at 
 and the whole multiplier lost its gain (-98% in the dc bench). With area or perimeter alone the
 operating point failed with a singular matrix. (dc bench at tt and a lone-diode run, schematic.)
 
-Fix: the diodes are left out of the core schematic. The top netlist carries the estimated junction
-capacitance of each p-well as a capacitor to VDD (the deep n-well) until the core is drawn and
-extracted. The n-well junctions of the transconductor followers still use the kit's ps2dn model,
+Fix: the diodes are left out of the core schematic. The top netlist carried the estimated junction
+capacitance of each p-well as a capacitor to VDD (the deep n-well) until the core was drawn. The
+extraction of the drawn core now carries each junction as a capacitor to VDD, and the estimates
+have left the top netlist (doc/notes/core-extraction.md). The n-well junctions of the transconductor followers still use the kit's ps2dn model,
 which gave correct operating points there.
