@@ -32,7 +32,7 @@ def transfer(run, target):
     for name in SWEEPS:
         rows = np.loadtxt(run / "dc" / "tt" / f"dc_{name}")
         axis.plot(rows[:, 1], rows[:, 7], label=f"Vy = {float(name):+.1f} V")
-    finish(fig, axis, "Vx (V)", "V(OUTP) - V(OUTN) (V)", "DC transfer, tt, schematic",
+    finish(fig, axis, "Vx (V)", "V(OUTP) - V(OUTN) (V)", "DC transfer, tt, extracted core",
            target / "transfer_tt.png")
 
 
@@ -45,17 +45,21 @@ def response(run, target):
     axis.set_xlim(1e3, 1e8)
     axis.set_ylim(-40, 5)
     finish(fig, axis, "frequency (Hz)", "Y to output, normalised (dB)",
-           "Y to output at Vx = +1 V, ss_hot, schematic", target / "response_ss_hot.png")
+           "Y to output at Vx = +1 V, ss_hot, extracted core", target / "response_ss_hot.png")
 
 
 def startup(run, target):
     fig, axis = figure()
-    rows = np.loadtxt(run / "startup" / "tt" / "startup.txt")
-    labels = ("supply ramp, inputs 0", "supply ramp, X = Y = +FS", "EN, inputs 0", "EN, X = Y = +FS")
-    for column, label in enumerate(labels):
-        axis.plot(rows[:, 0] * 1e6, rows[:, 2 * column + 1], label=label)
-    finish(fig, axis, "time (us)", "V(OUTP) - V(OUTN) (V)", "Start-up, tt, schematic",
-           target / "startup_tt.png")
+    cases = (("ramp0", "supply ramp, inputs 0"), ("ramp1", "supply ramp, X = Y = +FS"),
+             ("en0", "EN, inputs 0"), ("en1", "EN, X = Y = +FS"))
+    for case, label in cases:
+        # wrdata columns: time, OUTP, time, OUTN, time, difference
+        rows = np.loadtxt(run / "startup" / "tt" / f"startup_{case}.txt")
+        if case.endswith("0"):
+            axis.plot(rows[:, 0] * 1e6, rows[:, 1], linestyle="--", label=f"OUTP, {label}")
+        else:
+            axis.plot(rows[:, 0] * 1e6, rows[:, 5], label=f"OUTP - OUTN, {label}")
+    finish(fig, axis, "time (us)", "V (V)", "Start-up, tt, extracted core", target / "startup_tt.png")
 
 
 def main(argv):

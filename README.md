@@ -41,33 +41,34 @@ start from x = y = 0.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wiring and
-well-junction loads), from `signoff run signoff/nowlan_quad.toml` on the landing of 2026-12-24.
-The core is not drawn yet, so no figure is extracted, and the model is not built.
+From `signoff run signoff/nowlan_quad.toml` of 2026-12-25. Every bench of the whole multiplier
+simulates the drawn core's extraction (`layout/core.tcl`, extracted by Magic) with the other four
+cells from their schematics, so each figure below is marked extracted. The tool's own table reads
+"on the schematic" for these rows, because four of the five cells are netlists; its notes list
+bias, gm, levels and out as the cells simulated without layout. The model is not built yet.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_error | within +-4% | -2.35% | ss_hot | schematic | met (extracted core pending) |
-| nonlinearity | below 1% of FS | 0.23% | ff_cold | schematic | met |
-| nonlinearity_stretch | below 0.3% of FS | 0.23% | ff_cold | schematic | met |
-| feedthrough | 3 sigma within +-3% of FS | -2.61% | tt, 30 samples | schematic | met (extracted core pending) |
-| bandwidth (Y = 0) | at least 300 kHz | 337 kHz | ss_hot | schematic | met (extracted core pending) |
-| bandwidth_all_y (Y = 0, +-FS/2, +-FS) | at least 300 kHz | 62 kHz | ss_hot | schematic | pending |
-| supply_shift | below 0.5% of FS | 0.076% | ss_hot | schematic | met |
-| ota_phase_margin | at least 55 deg | 79.9 deg | ss_hot | schematic | met |
-| fvf_phase_margin | at least 55 deg | 74.3 deg | ss_cold | schematic | met |
-| supply_current | below 300 uA | 221 uA | tt | schematic | met |
-| supply current, EN low (printed) | | 0.018 uA | tt | schematic | |
-| output_noise (stretch) | below 0.1% of FS rms | 0.027% | ss_hot | schematic, .noise | met |
-| function_typical | at most 3% of FS | 1.99% | tt | schematic | met |
-| function | at most 5% of FS | 2.75% | ss_hot | schematic | met |
-| startup | at most 20 us | 23.4 us | ss_hot | schematic | pending (19.0 us at tt) |
+| gain_error | within +-4% | -2.63% | ss_cold | extracted core | met |
+| nonlinearity | below 1% of FS | 0.23% | ff_cold | extracted core | met |
+| nonlinearity_stretch | below 0.3% of FS | 0.23% | ff_cold | extracted core | met |
+| feedthrough | 3 sigma within +-3% of FS | -2.63% | tt, 30 samples | extracted core | met |
+| bandwidth (worst of Y = 0, +-FS/2, +-FS) | at least 300 kHz | 133 kHz | ss_hot | extracted core | pending |
+| supply_shift | below 0.5% of FS | 0.33% | ss_cold | extracted core | met |
+| ota_phase_margin | at least 55 deg | 79.7 deg | ss_hot | extracted core | met |
+| fvf_phase_margin | at least 55 deg | 63.3 deg | ff_cold | extracted core | met |
+| supply_current | below 300 uA | 277 uA | tt | extracted core | met |
+| supply current, EN low (printed) | | 0.010 uA | tt | extracted core | |
+| output_noise (stretch) | below 0.1% of FS rms | 0.027% | ss_hot | extracted core, .noise | met |
+| function_typical | at most 3% of FS | 2.49% | tt | extracted core | met |
+| function | at most 5% of FS | 2.74% | ss_cold | extracted core | met |
+| startup | at most 20 us | 16.5 us | ss_cold | extracted core | met (12.8 us at tt) |
 | model_agreement | at most 0.5% of FS | none | | model | pending |
 
-At ss_hot the bandwidth is 247 kHz at Y = +-FS/2 and 61 kHz at Y = +-FS (same run), because the
-weak lower-pair device drives the quad source node. The own row
-`bandwidth_all_y` holds the whole Y range to the specification's 300 kHz. Open rows and unbuilt
-parts are listed, with their reasons, in `signoff/pending`.
+At ss_hot the bandwidth is 387 kHz at Y = 0, 313 kHz at Y = +-FS/2 and 133 kHz at Y = +-FS
+(same run). `signoff run signoff/core.toml` judges the drawn core alone: DRC with the kit's
+KLayout deck and Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted
+layout fault. Open rows and unbuilt parts are listed, with their reasons, in `signoff/pending`.
 
 ## Sign-off
 
@@ -94,8 +95,10 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make sim` | runs the product transient at tt and prints `product_error_pct` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make blocks` | the block testbenches of bias, gm and core at tt |
+| `make layout` | draws the core in Magic (`layout/core.tcl`) into `build/layout/core.gds` |
 | `make gmid` | gm/ID of one core device at each corner, written to `doc/gmid.md` |
-| `make mc200` | the 200-sample mismatch run at tt, recorded in `doc/mismatch.md` |
+| `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
+| `make crossings` | block and dc benches at the corner crossings, recorded in `doc/crossings.md` |
 | `make plots` | draws the datasheet curves from the last sign-off run |
 
 The leaf schematics in `xschem/` are the sources of the five cells. You open and edit them in xschem
@@ -115,5 +118,7 @@ clone with an empty HOME, took 118 s on 8 cores, nearly all of it the sign-off r
 - `doc/design_review.rst`: the findings of the design review and the test that covers each.
 - `doc/notes/`: design failures met so far, with cause and fix.
 - `doc/gmid.md`: gm/ID of the core devices at each corner (generated by `make gmid`).
-- `doc/mismatch.md`: the 200-sample mismatch run (generated by `make mc200`): 3 sigma of the
-  feedthrough is -2.70% to +2.76% of FS at tt on the schematic.
+- `doc/design.md`: blocks, currents, the pole budget and start-up.
+- `doc/crossings.md`: block and dc benches at the corner crossings (generated by `make crossings`).
+- `doc/mismatch.md`: the 200-sample mismatch runs (generated by `make mc200`): 3 sigma of the
+  feedthrough is -2.24% of FS at tt and -2.61% of FS at ss_cold, extracted core.

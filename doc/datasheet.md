@@ -5,10 +5,10 @@ V(OUTP) - V(OUTN) = 1.2 * Vx * Vy / Vref, with Vx = V(XP) - V(XN) and Vy = V(YP)
 supply a 1.2 V reference on VREF, so full scale is +-1 V on each input and +-1 V at the output.
 The gain is set by resistor and mirror ratios, so it needs no trim.
 
-Each figure below names its source: schematic (leaf cells netlisted by xschem, with estimated
-wiring and well-junction loads), extracted (drawn core) or model. The drawn core and the model are
-not built yet, so every figure is from the schematic. The runs are `signoff run
-signoff/nowlan_quad.toml` and `make blocks` on the landing of 2026-12-24.
+Each figure below names its source: extracted (the drawn core, `layout/core.tcl`, extracted by
+Magic, with the other four cells from their schematics) or model. Every bench of the whole
+multiplier simulates the extracted core. The line-cycle model is not built yet. The runs are
+`signoff run signoff/nowlan_quad.toml` and `make mc200` of 2026-12-25.
 
 ## Operating conditions
 
@@ -28,26 +28,26 @@ one corner.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -1.62% | -2.35% (ss_hot) | +-4% | schematic |
-| Nonlinearity | X swept at Y = +-FS | 0.15% of FS | 0.23% of FS (ff_cold) | 1% of FS | schematic |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.61% of FS (tt) | +-3% of FS | schematic |
-| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | | +2.76% of FS (tt) | +-3% of FS | schematic |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.051% of FS | 0.076% of FS (ss_hot) | 0.5% of FS | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 337 kHz (ss_hot) | 300 kHz | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 247 kHz (ss_hot) | 300 kHz | schematic |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 62 kHz (ss_hot) | 300 kHz | schematic |
-| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.75% of FS (ss_hot) | 5% of FS (3% at tt) | schematic |
-| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | schematic |
-| Start-up | to 1% of FS, from VDD at 90% or EN | 19.0 us | 23.4 us (ss_hot) | 20 us | schematic |
-| Supply current | inputs at zero | 221 uA | | 300 uA (tt) | schematic |
-| Supply current, EN low | | 0.018 uA | | | schematic |
-| Bias OTA phase margin | | 83.8 deg | 79.9 deg (ss_hot) | 55 deg | schematic |
-| Follower loop phase margin | inputs at -FS, 0, +FS | 76.1 deg | 74.3 deg (ss_cold) | 55 deg | schematic |
-| Smallest quad VDS | over the dc sweeps | 0.28 V | 0.24 V (ss_hot) | | schematic |
-| Output range | X = Y = +-FS | +-0.984 V | | | schematic |
+| Gain error | best-fit slope, five Y values | -2.44% | -2.63% (ss_cold) | +-4% | extracted |
+| Nonlinearity | X swept at Y = +-FS | 0.14% of FS | 0.23% of FS (ff_cold) | 1% of FS | extracted |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.63% of FS (tt) | +-3% of FS | extracted |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | -2.24% of FS | -2.61% of FS (ss_cold) | +-3% of FS | extracted |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.33% of FS (ss_cold) | 0.5% of FS | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 387 kHz (ss_hot) | 300 kHz | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 313 kHz (ss_hot) | 300 kHz | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 133 kHz (ss_hot) | 300 kHz | extracted |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 2.49% of FS | 2.74% of FS (ss_cold) | 5% of FS (3% at tt) | extracted |
+| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | extracted |
+| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 12.8 us | 16.5 us (ss_cold) | 20 us | extracted |
+| Supply current | inputs at zero | 277 uA | | 300 uA (tt) | extracted |
+| Supply current, EN low | | 0.010 uA | | | extracted |
+| Bias OTA phase margin | | 83.7 deg | 79.7 deg (ss_hot) | 55 deg | extracted |
+| Follower loop phase margin | inputs at -FS, 0, +FS | 65.2 deg | 63.3 deg (ff_cold) | 55 deg | extracted |
+| Smallest quad VDS | over the dc sweeps | 0.31 V | 0.28 V (ss_hot) | | extracted |
+| Output range | X = Y = +-FS | +-0.976 V | | | extracted |
 
-Start-up and the bandwidth away from Y = 0 miss their limits in this release. Their
-status and reasons are kept in `signoff/pending`.
+The bandwidth at Y = +-FS misses its limit in this release. Its status and reasons are kept in
+`signoff/pending`.
 
 ## Curves
 
@@ -58,12 +58,14 @@ The DC family at tt: X swept from -1 to +1 V at five values of Y.
 ![Y-to-output response at ss_hot](plots/response_ss_hot.png)
 
 The small-signal response from Y at Vx = +1 V, normalised to its low-frequency gain. At
-Vy = +1 V the weak lower-pair device feeds the quad source node, whose pole sits near 60 kHz.
+Vy = +1 V the weak quad source node, the weak Y diode and the Y follower's drain set the -3 dB point
+near 133 kHz.
 
 ![Start-up at tt](plots/startup_tt.png)
 
-Start-up after a 10 us supply ramp and after EN rises at 10 us. Each diode pair is shorted
-until a timer releases it about 6 us after the tail sink is on, and the output then settles as the weak
+Start-up after a 10 us supply ramp and after EN rises at 10 us. With the inputs at zero the
+difference stays at zero, so those cases show OUTP (dashed). Each diode pair is shorted
+until a timer releases it about 3.5 us after the bias has settled, and the output then settles as the weak
 diode gates move to their levels.
 
 The curves are drawn by `scripts/plots.py` from the files of a sign-off run
