@@ -109,8 +109,9 @@ rejects a netlist with an unnamed net. The top level `netlist/nowlan_quad.spice`
 The testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
 package, which has its own tests in `tests/`.
 
-`.ci/run` installs the Python packages and calls `make test`. The last whole CI run, on a clean
-clone with an empty HOME, took 118 s on 8 cores, nearly all of it the sign-off run.
+`.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
+and the kit, and calls `make test`. The last whole CI run, on a clean clone with an empty HOME,
+took 10.5 minutes on 8 cores (`make test` 628 s), nearly all of it the two sign-off runs.
 
 ## Documents
 
