@@ -1,7 +1,13 @@
 """Tables written by ngspice's wrdata."""
 
 import math
+import re
+import sys
 from pathlib import Path
+
+# lines of an ngspice log that mean the run failed or stopped early
+NGSPICE_ERROR = re.compile(r"^\s*error\b|\bfatal\b|timestep too small|singular matrix|no such vector|"
+                           r"could not find|aborted|simulation interrupted|no simulations run", re.IGNORECASE)
 
 
 class DataError(ValueError):
@@ -42,3 +48,28 @@ def print_figure(name, value):
     if not math.isfinite(value):
         raise DataError(f"{name}: not finite")
     print(f"{name} = {value:.6g}")
+
+
+def ngspice_errors(log):
+    """The lines of an ngspice log that report an error or an interrupted simulation."""
+    return [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
+
+
+def main(argv=None):
+    """python3 -m measure.data LOG: exit 1 when the ngspice log reports an error, 2 when it is missing."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m measure.data LOG", file=sys.stderr)
+        return 2
+    path = Path(argv[0])
+    if not path.is_file():
+        print(f"{path}: missing", file=sys.stderr)
+        return 2
+    errors = ngspice_errors(path.read_text(errors="replace"))
+    for line in errors:
+        print(f"{path}: {line}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

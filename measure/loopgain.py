@@ -7,7 +7,7 @@ zero-amp current source injects into A. The product netlist is never changed.
 
 import numpy as np
 
-from .data import DataError
+from .data import DataError, ngspice_errors
 
 
 def join_lines(text):
@@ -165,15 +165,6 @@ def margins(folder, loop_count, point_count):
     return result
 
 
-def ngspice_failed(log):
-    """True when an ngspice log reports an error or an interrupted simulation."""
-    for line in log.splitlines():
-        text = line.strip().lower()
-        if text.startswith("error") or "simulation interrupted" in text or "no simulations run" in text:
-            return True
-    return False
-
-
 def main(argv=None):
     import argparse
     import os
@@ -243,7 +234,7 @@ def main(argv=None):
     print(f"loopgain: {len(loops)} loops at {len(points)} points, deck {deck_path}")
     result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
     (folder / "loopgain.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or ngspice_failed(result.stdout + result.stderr):
+    if result.returncode != 0 or ngspice_errors(result.stdout + result.stderr):
         raise DataError(f"ngspice failed, see {folder / 'loopgain.log'}")
 
     found = margins(folder, len(loops), len(points))

@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.data import ngspice_errors  # noqa: E402
 CONFIG = ROOT / "signoff" / "nowlan_quad.toml"
 LIMITS = ROOT / "signoff" / "nowlan_quad.limits.toml"
 KIT = Path("sky130A") / "libs.tech" / "combined"
@@ -54,8 +56,6 @@ FIGURE = re.compile(r"^\s*(\S.*?)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+
 PROSE = re.compile(r": |[A-Za-z]\s+[A-Za-z]")
 NOT_A_NUMBER = re.compile(r"^\s*\S.*?\s+=\s+[-+]?(nan|inf)\S*\s*$", re.IGNORECASE)
 FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\s.*\bfailed!?\s*$")
-ERROR = re.compile(r"^\s*error\b|\bfatal\b|timestep too small|singular matrix|no such vector|"
-                   r"could not find|aborted", re.IGNORECASE)
 CHATTER = re.compile(r"^\s*(Note:|Warning|Circuit:|Doing analysis|Using SPARSE|Using KLU|"
                      r"Reference value|No\. of Data Rows|Initial Transient Solution|Node\s|-+\s*$|"
                      r"Source\s|\S+\s+[-+]?\d\S*\s*$)")
@@ -186,7 +186,7 @@ def judge_log(text, reference):
     """Words for failed measures and the bench's own failure lines; CrossingError for an error."""
     lines = text.splitlines()
     failed = [match.group(1) for line in lines if (match := FAILED_MEASURE.match(line))]
-    errors = [line.strip() for line in lines if ERROR.search(line)]
+    errors = ngspice_errors(text)
     if failed and reference:
         raise CrossingError(f"measure {', '.join(failed)} failed at the reference corner")
     if errors and not failed:

@@ -276,8 +276,21 @@ def test_break_loops_rejects_unknown():
         loopgain.break_loops(text, "a", [("m1", 9)], "a_lb")
 
 
-def test_ngspice_failed_reads_errors_only():
-    assert loopgain.ngspice_failed("Error: unknown subckt: x1 a b c\n")
-    assert loopgain.ngspice_failed("note\n    Simulation interrupted due to error!\n")
-    assert not loopgain.ngspice_failed("Warning: xh.xdut.xbias.mirror: IKR too small\nDoing analysis\n")
-    assert not loopgain.ngspice_failed("")
+def test_ngspice_errors_reads_errors_only():
+    assert data.ngspice_errors("Error: unknown subckt: x1 a b c\n") == ["Error: unknown subckt: x1 a b c"]
+    assert data.ngspice_errors("note\n    Simulation interrupted due to error!\n")
+    assert data.ngspice_errors("doAnalyses: TRAN:  Timestep too small\n")
+    assert data.ngspice_errors("Error: no such vector v(absent)\n")
+    assert not data.ngspice_errors("Warning: xh.xdut.xbias.mirror: IKR too small\nDoing analysis\n")
+    assert not data.ngspice_errors("")
+
+
+def test_data_main_judges_a_log(tmp_path):
+    clean = tmp_path / "clean.log"
+    clean.write_text("Circuit: * bench\nDoing analysis at TEMP = 27\nru = 1.2e4\n")
+    broken = tmp_path / "broken.log"
+    broken.write_text("Circuit: * bench\nError: no such vector v(absent)\n")
+    assert data.main([str(clean)]) == 0
+    assert data.main([str(broken)]) == 1
+    assert data.main([str(tmp_path / "absent.log")]) == 2
+    assert data.main([]) == 2
