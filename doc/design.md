@@ -48,6 +48,8 @@ pairs and cancels at the cross-coupled drains, so it does not enter the gain eit
 
 ## Currents
 
+Design values at tt; the bias block bench reads I_U = 9.555 uA (`make blocks`, schematic, 2026-12-25).
+
 | Quantity | Value at tt | Set by |
 |---|---|---|
 | I_U | 9.6 uA | VREF across R_B = 10 R_U (R_U = res_high_po 2.85 x 109 um, about 12.5 kohm) |
@@ -96,7 +98,8 @@ left out. The input node (10 kohm source, 0.8 pF) sits at 20 MHz.
 | Y gm mirror input GP | 7.9 / 4.6 / 1.34 (copy) | 24.8 / 32.0 / 69.9 | 2.2 / 2.0 / 1.7 | 2,943 / 2,448 / 1,342 |
 | Y gm FVF drain DP | 7.9 / 4.6 / 1.34 (shunt) | 49.8 / 65.6 / 137.3 | 3.9 | 828 / 627 / 301 |
 
-The ac testbench gave 355 kHz at Y = 0, 251 kHz at Y = +-FS/2 and 63 kHz at Y = +-FS.
+The ac testbench at ss_hot gave 355 kHz at Y = 0, 251 kHz at Y = +-FS/2 and 63 kHz at Y = +-FS
+(schematic, with the estimated core loads of the time).
 
 At Y = 0 the quad source nodes (567 kHz), R_L with C_L (823 kHz), the Y FVF drains (828 kHz) and
 the Y diodes (1.2 MHz) add up to 355 kHz. At Y = +FS every stage of the Y path has a weak side that
@@ -178,5 +181,7 @@ C_T (about 2 pF to VDD) is reset to VDD while EN is low and is discharged by a o
 tail reference, so it starts only once the tail sink is on. Until C_T crosses the inverter
 threshold, each diode pair is shorted, so both gates of a pair charge on 2 I_O and start from
 x = y = 0. At ss_cold the bias settles about 9.7 us after EN, and the release comes about 3.5 us
-later. The startup testbench judges OUTP, OUTN and their difference, each within 10 mV of its final
+later (startup testbench, schematic, `doc/notes/startup-timer.md`). After the rework the startup
+row's worst is 16.5 us at ss_cold (`signoff run signoff/nowlan_quad.toml`, extracted core,
+2026-12-25). The startup testbench judges OUTP, OUTN and their difference, each within 10 mV of its final
 value.
