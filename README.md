@@ -111,7 +111,8 @@ package, which has its own tests in `tests/`.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, and calls `make test`. The last whole CI run, on a clean clone with an empty HOME,
-took 10.5 minutes on 8 cores (`make test` 628 s), nearly all of it the two sign-off runs.
+took about 10 minutes on 8 cores (`make test` 609 s), nearly all of it the two sign-off runs, with
+nothing beside the clone, so the lock comparison was not applicable.
 
 ## Documents
 
