@@ -63,7 +63,7 @@ blocks: netlist
 
 # datasheet curves from the last sign-off run
 plots:
-	$(PYTHON) scripts/plots.py build/signoff/nowlan_quad/spec doc/plots
+	$(PYTHON) scripts/plots.py --run build/signoff/nowlan_quad/spec --mismatch build/mismatch --out doc/plots
 
 # 200-sample mismatch runs at tt and ss_cold, recorded in doc/mismatch.md
 # A missed row makes signoff exit 1, and the run must still be recorded, so each run is judged by

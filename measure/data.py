@@ -7,7 +7,8 @@ from pathlib import Path
 
 # lines of an ngspice log that mean the run failed or stopped early
 NGSPICE_ERROR = re.compile(r"^\s*error\b|\bfatal\b|timestep too small|singular matrix|no such vector|"
-                           r"could not find|aborted|simulation interrupted|no simulations run", re.IGNORECASE)
+                           r"could not find|aborted|simulation interrupted|no simulations run|"
+                           r"is not available or has zero length", re.IGNORECASE)
 
 
 class DataError(ValueError):

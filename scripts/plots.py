@@ -38,9 +38,11 @@ def transfer(run, target):
 
 def response(run, target):
     fig, axis = figure()
-    for name in ("0", "0.5", "1"):
+    for name in ("0", "0.5", "-0.5", "1", "-1"):
         rows = np.loadtxt(run / "ac" / "ss_hot" / f"ac_{name}")
-        axis.semilogx(rows[:, 0], 20 * np.log10(rows[:, 1] / rows[0, 1]), label=f"Vy = {float(name):+.1f} V")
+        style = "--" if name.startswith("-") else "-"
+        axis.semilogx(rows[:, 0], 20 * np.log10(rows[:, 1] / rows[0, 1]), linestyle=style,
+                      label=f"Vy = {float(name):+.1f} V")
     axis.axhline(-3, color="gray", linewidth=0.8)
     axis.set_xlim(1e3, 1e8)
     axis.set_ylim(-40, 5)
@@ -62,15 +64,68 @@ def startup(run, target):
     finish(fig, axis, "time (us)", "V (V)", "Start-up, tt, extracted core", target / "startup_tt.png")
 
 
+def mismatch(folder, target):
+    fig, axis = figure()
+    for corner in ("tt", "ss_cold"):
+        values = []
+        for log in sorted((folder / corner / "spec" / "mc").glob(f"{corner}_sample_*/post.log")):
+            found = [line for line in log.read_text().splitlines() if line.startswith("feedthrough_pct = ")]
+            if len(found) != 1:
+                raise SystemExit(f"plots: {log} has {len(found)} feedthrough lines")
+            values.append(float(found[0].split("=")[1]))
+        if len(values) != 200:
+            raise SystemExit(f"plots: {len(values)} samples at {corner}, expected 200")
+        values = np.array(values)
+        sigma = values.std(ddof=1)
+        axis.hist(values, bins=np.arange(-3, 3.01, 0.2), alpha=0.5,
+                  label=f"{corner}: mean {values.mean():+.2f}%, sigma {sigma:.2f}%")
+    for limit in (-3, 3):
+        axis.axvline(limit, color="gray", linewidth=0.8)
+    finish(fig, axis, "feedthrough (% of FS)", "samples",
+           "Feedthrough, 200 samples, extracted core", target / "mismatch_feedthrough.png")
+
+
+def line_cycle(run, target):
+    from model.linecycle import reference, thd_pct
+    from model.parameters import read
+
+    p = read(run / "model" / "tt" / "parameters.toml")
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.6), dpi=100, sharex=True)
+    for level in (1.0, 0.5, 0.1):
+        time, vx, ref = reference(p, level)
+        shown = time < 0.04
+        label = f"Vy = {level:.1f} V, THD {thd_pct(time, ref):.3f}%"
+        upper.plot(time[shown] * 1e3, ref[shown], label=label)
+        lower.plot(time[shown] * 1e3, (ref - vx * level)[shown] * 1e3, label=f"Vy = {level:.1f} V")
+    upper.set_ylabel("reference (V)")
+    upper.set_title("Reference over two line cycles, tt, model")
+    upper.legend(fontsize=7)
+    upper.grid(True, alpha=0.3)
+    lower.set_ylabel("error (mV)")
+    lower.set_xlabel("time (ms)")
+    lower.legend(fontsize=7)
+    lower.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(target / "line_cycle_tt.png")
+
+
 def main(argv):
-    run = Path(argv[1] if len(argv) > 1 else "build/signoff/nowlan_quad/spec")
-    target = Path(argv[2] if len(argv) > 2 else "doc/plots")
+    import argparse
+    parser = argparse.ArgumentParser(prog="scripts/plots.py")
+    parser.add_argument("--run", default="build/signoff/nowlan_quad/spec", help="spec folder of a sign-off run")
+    parser.add_argument("--mismatch", default="build/mismatch", help="folder of make mc200")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args(argv[1:])
+    run, target = Path(args.run), Path(args.out)
     target.mkdir(parents=True, exist_ok=True)
-    for step in (transfer, response, startup):
+    for step in (transfer, response, startup, line_cycle):
         print(f"plots: {step.__name__}")
         step(run, target)
+    print("plots: mismatch")
+    mismatch(Path(args.mismatch), target)
     return 0
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     sys.exit(main(sys.argv))

@@ -281,6 +281,7 @@ def test_ngspice_errors_reads_errors_only():
     assert data.ngspice_errors("note\n    Simulation interrupted due to error!\n")
     assert data.ngspice_errors("doAnalyses: TRAN:  Timestep too small\n")
     assert data.ngspice_errors("Error: no such vector v(absent)\n")
+    assert data.ngspice_errors("Warning from checkvalid: vector nowhere is not available or has zero length.\n")
     assert not data.ngspice_errors("Warning: xh.xdut.xbias.mirror: IKR too small\nDoing analysis\n")
     assert not data.ngspice_errors("")
 

@@ -1,0 +1,29 @@
+* tail and standing currents
+
+vdd vdd 0 {vdd}
+vref_source vref_s 0 1.2
+rref vref_s vref 1k
+ren vdd en 10k
+xbias vdd 0 vref en pb pc nc bias
+
+* nodes held at their levels at zero input
+vtail tail 0 0.386
+vs1 s1 0 0.657
+vs2 s2 0 0.657
+vsx sx 0 0.644
+vsy sy 0 0.349
+vax ax 0 1.25
+vbx bx 0 1.25
+vay ay 0 1.06
+vby by 0 1.06
+xlevels vdd 0 pb pc sx sy tail en ax bx ay by s1 s2 levels
+
+.control
+set num_threads=1
+op
+let i_ee = -i(vtail)
+let i_b1 = -i(vs1)
+let i_b2 = -i(vs2)
+echo "levels = $&i_ee $&i_b1 $&i_b2"
+.endc
+.end

@@ -1,0 +1,14 @@
+* whole multiplier transfer at Y = +FS
+.include benches/harness.spice
+
+vdd vdd 0 {vdd}
+xh vdd vdd xd yd outp outn harness
+vxd xd 0 0
+vyd yd 0 1
+
+.control
+set num_threads=1
+dc vxd -1 1 0.05
+wrdata transfer v(xh.xp,xh.xn) v(xh.yp,xh.yn) v(outp,outn)
+.endc
+.end

@@ -1,0 +1,229 @@
+"""Model parameters from block runs at one corner, and the model against the whole multiplier."""
+
+import numpy as np
+
+from model.equations import FULL_SCALE, thermal_voltage
+from model.parameters import Parameters, Transconductor
+
+from .data import DataError, ngspice_errors, print_figure, read_table
+
+DECKS = ("resistors", "gm", "core", "levels", "out", "noise", "transfer")
+
+# drive of the core deck: 2 I_U a diode at zero, I_EE + I_B and I_B into the quad sources
+UNIT = 9.6e-6
+QUAD_DIFFERENCE = 2.0 * UNIT
+LOWER_TAIL = 2.0 * UNIT
+
+
+def echoed(log, name, count):
+    """The numbers of the line 'name = a b ...' that a deck echoed, exactly count of them."""
+    found = [line for line in log.splitlines() if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise DataError(f"'{name} =' printed {len(found)} times")
+    fields = found[0].split("=", 1)[1].split()
+    if len(fields) != count:
+        raise DataError(f"'{name} =' has {len(fields)} numbers, expected {count}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise DataError(f"'{name} =': {error}") from None
+    if not all(np.isfinite(values)):
+        raise DataError(f"'{name} =': not finite")
+    return values
+
+
+def line_fit(x, y):
+    """Least-squares slope and intercept."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 3 or np.ptp(x) == 0:
+        raise DataError("a line fit needs three distinct points or more")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def transconductor_fit(vin, current_a, current_b, r_deg, mirror=2.0):
+    """Transconductor parameters from its two output currents against its input."""
+    slope_a, zero_a = line_fit(vin, current_a)
+    slope_b, zero_b = line_fit(vin, current_b)
+    if zero_a <= 0 or zero_b <= 0 or slope_a <= 0 or slope_b >= 0:
+        raise DataError("transconductor outputs have the wrong sign")
+    slope = (slope_a - slope_b) / 2
+    return Transconductor(current=(zero_a + zero_b) / 2, gain=slope * r_deg / mirror,
+                          current_error=(zero_a - zero_b) / (zero_a + zero_b),
+                          gain_error=(slope_a + slope_b) / (slope_a - slope_b))
+
+
+def diode_slope(x, vgate, ut):
+    """n of a diode pair from its gate difference against x = (I_A - I_B) / (I_A + I_B)."""
+    x = np.asarray(x, dtype=float)
+    if np.any(np.abs(x) >= 1):
+        raise DataError("diode drive at or beyond 100%")
+    slope, _ = line_fit(2 * ut * np.arctanh(x), vgate)
+    if slope <= 0:
+        raise DataError("diode pair slope not positive")
+    return slope
+
+
+def pair_slope(vgate, difference, tail, ut):
+    """n of a pair from its drain difference against its gate difference, I_tail known."""
+    ratio = np.asarray(difference, dtype=float) / tail
+    if np.any(np.abs(ratio) >= 1):
+        raise DataError("pair difference at or beyond its tail current")
+    slope, _ = line_fit(np.asarray(vgate, dtype=float) / (2 * ut), np.arctanh(ratio))
+    if slope <= 0:
+        raise DataError("pair slope not positive")
+    return 1 / slope
+
+
+def agreement_pct(model, transistors):
+    """Largest |model - transistors| in % of FS."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise DataError("model and transistor sweeps differ in length")
+    return float(np.max(np.abs(model - transistors))) / FULL_SCALE * 100
+
+
+def parameters(corner, temperature, folder, logs):
+    """Parameters from the tables and logs that the block decks wrote in folder."""
+    ut = thermal_voltage(temperature)
+    r_deg, r_load = echoed(logs["resistors"], "resistors", 2)
+
+    # transconductors: wrdata pairs of scale and value
+    rows = np.array(read_table(folder / "gm", 8))
+    vin = rows[:, 0]
+    gm_x = transconductor_fit(vin, rows[:, 1], rows[:, 3], r_deg)
+    gm_y = transconductor_fit(vin, rows[:, 5], rows[:, 7], r_deg)
+
+    # diode pairs and the pairs they drive; drain currents leave the holding sources
+    rows = np.array(read_table(folder / "core", 12))
+    x = rows[:, 0]
+    v_quad, quad_p, quad_n = rows[:, 1], -rows[:, 3], -rows[:, 5]
+    v_lower, lower_1, lower_2 = rows[:, 7], -rows[:, 9], -rows[:, 11]
+    slope_x_diodes = diode_slope(x, v_quad, ut)
+    slope_y_diodes = diode_slope(x, v_lower, ut)
+    slope_quad = pair_slope(v_quad, quad_p - quad_n, QUAD_DIFFERENCE, ut)
+    slope_lower = pair_slope(v_lower, lower_1 - lower_2, LOWER_TAIL, ut)
+
+    tail, standing_1, standing_2 = echoed(logs["levels"], "levels", 3)
+
+    # fold: output against drain difference
+    rows = np.array(read_table(folder / "out", 2))
+    transresistance, fold_offset = line_fit(rows[:, 0], rows[:, 1])
+
+    rows = np.array(read_table(folder / "noise", 2))
+    return Parameters(corner=corner, temperature=temperature, x=gm_x, y=gm_y,
+                      slope_x_diodes=slope_x_diodes, slope_quad=slope_quad,
+                      slope_y_diodes=slope_y_diodes, slope_lower=slope_lower,
+                      tail=tail, standing=(standing_1 + standing_2) / 2,
+                      fold=transresistance / r_load, fold_offset=fold_offset,
+                      r_deg=r_deg, resistor_ratio=r_load / r_deg,
+                      noise_frequency=tuple(rows[:, 0]), noise_density=tuple(rows[:, 1]))
+
+
+def uses_harness(deck):
+    """True when the deck instantiates the harness, which brings the top netlist."""
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "harness":
+            return True
+    return False
+
+
+def compose(name, header, netlist, root):
+    """A deck for one block run: models, cells, top and harness where used, the bench."""
+    from .loopgain import without_includes
+    parts = [f"* model characterisation: {name}", f".include {header}", f".include {netlist}"]
+    deck = (root / "benches" / "model" / f"{name}.sp").read_text()
+    if uses_harness(deck):
+        parts.append(without_includes((root / "netlist" / "nowlan_quad.spice").read_text()))
+        parts.append(without_includes((root / "benches" / "harness.spice").read_text()))
+    parts.append(without_includes(deck))
+    return "\n".join(parts) + "\n"
+
+
+def run(name, folder, header, netlist, root):
+    """Run one block deck in folder and return its log."""
+    import subprocess
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose(name, header, netlist, root))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = ngspice_errors(log)
+    if result.returncode != 0 or errors:
+        raise DataError(f"{name}: ngspice failed ({errors[0] if errors else result.returncode}), see {folder / name}.log")
+    return log
+
+
+def main(argv=None):
+    import argparse
+    import os
+    from pathlib import Path
+
+    from model.equations import output
+    from model.linecycle import reference, thd_pct
+    from model.parameters import write
+    from model.__main__ import LEVELS
+
+    parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the model's noise sequence")
+    args = parser.parse_args(argv)
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not header or not netlist or not corner or temperature is None:
+        raise DataError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
+    try:
+        temperature = float(temperature)
+    except ValueError:
+        raise DataError(f"SIGNOFF_TEMP={temperature} is not a number") from None
+    root = Path.cwd()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/modelbench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = str(Path(header).resolve())
+    netlist = str(Path(netlist).resolve())
+
+    # block runs, then the parameters
+    logs = {}
+    for name in DECKS:
+        print(f"modelbench: {name} at {corner}", flush=True)
+        logs[name] = run(name, folder, header, netlist, root)
+    p = parameters(corner, temperature, folder, logs)
+    write(folder / "parameters.toml", p)
+
+    # model against the whole multiplier at Y = +FS
+    rows = np.array(read_table(folder / "transfer", 6))
+    vx, vy, transistors = rows[:, 1], rows[:, 3], rows[:, 5]
+    predicted = output(vx, vy, p)
+    np.savetxt(folder / "agreement.txt", np.column_stack([vx, transistors, predicted]),
+               header="vx transistors model (V)")
+
+    print_figure("slope_x_diodes", p.slope_x_diodes)
+    print_figure("slope_quad", p.slope_quad)
+    print_figure("slope_y_diodes", p.slope_y_diodes)
+    print_figure("slope_lower", p.slope_lower)
+    print_figure("x_slope_match_pct", (p.slope_x_diodes / p.slope_quad - 1) * 100)
+    print_figure("y_slope_match_pct", (p.slope_y_diodes / p.slope_lower - 1) * 100)
+    print_figure("gm_gain_x", p.x.gain)
+    print_figure("gm_gain_y", p.y.gain)
+    print_figure("tail_ua", p.tail * 1e6)
+    print_figure("fold_gain", p.fold)
+    print_figure("resistor_ratio", p.resistor_ratio)
+    print_figure("agreement_pct", agreement_pct(predicted, transistors))
+    for name, level in LEVELS:
+        time, _, ref = reference(p, level, seed=args.seed)
+        print_figure(f"thd_pct_{name}", thd_pct(time, ref))
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        sys.exit(main())
+    except (DataError, ValueError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,30 @@
+"""python3 -m model PARAMETERS: THD of the current reference at each Y."""
+
+import argparse
+import sys
+
+from .linecycle import CYCLES, LINE_HZ, reference, thd_pct
+from .parameters import ParameterError, read
+
+LEVELS = (("fs", 1.0), ("half", 0.5), ("tenth", 0.1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("parameters")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        p = read(args.parameters)
+    except ParameterError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"model: {CYCLES} cycles of {LINE_HZ:g} Hz at {p.corner}, seed {args.seed}")
+    for name, vy in LEVELS:
+        time, _, ref = reference(p, vy, seed=args.seed)
+        print(f"thd_pct_{name} = {thd_pct(time, ref):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+"""Known answers of the line-cycle model."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from model import equations, linecycle, parameters
+from model.__main__ import main as model_main
+from model.parameters import ParameterError, Parameters, Transconductor
+
+M = 2 / (125e3 * 19.2e-6)       # x at 1 V: MIRROR / (R_DEG I_O)
+
+
+def ideal_parameters(**changes):
+    """Parameters whose product is exactly Vx * Vy."""
+    gm = Transconductor(current=19.2e-6, gain=1.0, current_error=0.0, gain_error=0.0)
+    p = Parameters(corner="tt", temperature=27.0, x=gm, y=gm, slope_x_diodes=2.15, slope_quad=2.15,
+                   slope_y_diodes=2.15, slope_lower=2.15, tail=19.2e-6, standing=5.76e-6, fold=1.0,
+                   fold_offset=0.0, r_deg=125e3, resistor_ratio=1 / (125e3 * 19.2e-6 * M * M),
+                   noise_frequency=(10.0, 1e6), noise_density=(0.0, 0.0))
+    return replace(p, **changes)
+
+
+def test_ideal_parameters_give_the_exact_product():
+    vx, vy = np.meshgrid(np.linspace(-1, 1, 21), np.linspace(-1, 1, 21))
+    assert np.max(np.abs(equations.output(vx, vy, ideal_parameters()) - vx * vy)) < 1e-12
+
+
+def test_ideal_parameters_give_no_distortion_without_noise():
+    time, _, ref = linecycle.reference(ideal_parameters(), 1.0, with_noise=False)
+    assert linecycle.thd_pct(time, ref) < 1e-9
+
+
+def test_ideal_parameters_give_the_noise_floor():
+    # white density S: each harmonic bin holds S / T of power against A^2 / 2 for the fundamental
+    density = 1e-4
+    p = ideal_parameters(noise_density=(density, density))
+    time, _, ref = linecycle.reference(p, 1.0)
+    record = linecycle.CYCLES / linecycle.LINE_HZ
+    floor = 100 * math.sqrt((linecycle.HARMONICS - 1) * density ** 2 / record / 0.5)
+    print(f"noise floor {floor:.4f}%, model {linecycle.thd_pct(time, ref):.4f}%")
+    assert linecycle.thd_pct(time, ref) == pytest.approx(floor, rel=0.3)
+
+    # twice the density, the same seed: twice the THD
+    time, _, louder = linecycle.reference(replace(p, noise_density=(2 * density, 2 * density)), 1.0)
+    assert linecycle.thd_pct(time, louder) == pytest.approx(2 * linecycle.thd_pct(time, ref), rel=1e-3)
+
+
+def test_noise_is_seeded():
+    p = ideal_parameters(noise_density=(1e-5, 1e-5))
+    first = linecycle.noise(p, 1000, 1e5, seed=3)
+    assert np.array_equal(first, linecycle.noise(p, 1000, 1e5, seed=3))
+    assert not np.array_equal(first, linecycle.noise(p, 1000, 1e5, seed=4))
+
+
+def diode_mismatch_output(ratio, vx):
+    # X diodes ratio times the quad's n, Y ideal: Vy * tanh(ratio atanh(M Vx)) / M
+    return np.tanh(ratio * np.arctanh(M * vx)) / M
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98, 1.04])
+def test_diode_slope_above_the_quad_gives_the_predicted_gain(ratio):
+    p = ideal_parameters(slope_x_diodes=2.15 * ratio)
+    vx = np.linspace(-1, 1, 41)
+    assert np.max(np.abs(equations.output(vx, 1.0, p) - diode_mismatch_output(ratio, vx))) < 1e-12
+
+    # small-signal gain is the ratio; at full scale the error has the ratio's sign
+    assert equations.output(1e-4, 1.0, p) / 1e-4 == pytest.approx(ratio, rel=1e-6)
+    assert np.sign(equations.output(1.0, 1.0, p) - 1.0) == np.sign(ratio - 1)
+
+
+def fourier_thd(ratio):
+    """THD of the line current sign(sin) * tanh(ratio atanh(M |sin|)) from its Fourier series."""
+    def line(theta):
+        return np.tanh(ratio * np.arctanh(M * np.sin(theta)))
+
+    def coefficient(h):
+        return 2 / np.pi * quad(lambda theta: line(theta) * np.sin(h * theta), 0, np.pi, limit=200)[0]
+
+    harmonics = [coefficient(h) for h in range(3, linecycle.HARMONICS + 1, 2)]
+    return 100 * math.sqrt(sum(b * b for b in harmonics)) / coefficient(1)
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98, 1.04])
+def test_diode_slope_above_the_quad_gives_the_predicted_distortion(ratio):
+    p = ideal_parameters(slope_x_diodes=2.15 * ratio)
+    time, _, ref = linecycle.reference(p, 1.0, with_noise=False)
+    expected = fourier_thd(ratio)
+    print(f"n_D / n_Q = {ratio}: THD {linecycle.thd_pct(time, ref):.4f}%, Fourier series {expected:.4f}%")
+    assert linecycle.thd_pct(time, ref) == pytest.approx(expected, rel=0.01)
+
+
+def test_distortion_separates_twice_the_slope_error():
+    thd = {}
+    for ratio in (1.02, 1.04):
+        time, _, ref = linecycle.reference(ideal_parameters(slope_x_diodes=2.15 * ratio), 1.0, with_noise=False)
+        thd[ratio] = linecycle.thd_pct(time, ref)
+    assert thd[1.04] > 1.6 * thd[1.02]
+
+
+def test_mirror_error_gives_the_predicted_offset():
+    # X currents split by e at zero input: x = e, y = M, output e / M
+    for error in (0.01, -0.02):
+        gm = Transconductor(current=19.2e-6, gain=1.0, current_error=error, gain_error=0.0)
+        assert equations.output(0.0, 1.0, ideal_parameters(x=gm)) == pytest.approx(error / M, rel=1e-9)
+
+
+def test_standing_current_cancels():
+    vx = np.linspace(-1, 1, 11)
+    assert np.allclose(equations.output(vx, 0.7, ideal_parameters(standing=20e-6)), 0.7 * vx, atol=1e-12)
+
+
+def test_known_distortion_reads_right():
+    # sin + 0.1 sin^3 = 1.075 sin - 0.025 sin 3wt
+    time = np.arange(20000) / 1e5
+    magnitude = np.abs(np.sin(2 * np.pi * 50 * time))
+    assert linecycle.thd_pct(time, magnitude + 0.1 * magnitude ** 3) == pytest.approx(100 * 0.025 / 1.075, rel=1e-6)
+    assert linecycle.thd_pct(time, magnitude) < 1e-9
+
+
+def test_short_record_fails():
+    with pytest.raises(ValueError):
+        linecycle.thd_pct(np.arange(100) / 1e5, np.ones(100))
+
+
+def test_input_beyond_range_fails():
+    with pytest.raises(ValueError):
+        equations.output(3.0, 0.0, ideal_parameters())
+
+
+def test_parameter_file_round_trip(tmp_path):
+    p = ideal_parameters(noise_frequency=(10.0, 100.0, 1e3), noise_density=(3e-6, 1e-6, 5e-7))
+    parameters.write(tmp_path / "p.toml", p)
+    assert parameters.read(tmp_path / "p.toml") == p
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        parameters.read(tmp_path / "none.toml")
+    assert model_main([str(tmp_path / "none.toml")]) == 1
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("slope_quad = ", "slope_quadrant = "),
+    lambda text: text.replace("tail = ", "tail = 'high' #"),
+    lambda text: text.replace("[y]", "[why]"),
+    lambda text: text.replace("fold = 1.0", "fold = -1.0"),
+    lambda text: text.replace("noise_density = [", "noise_density = [1.0, "),
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace("=", ":", 1),
+])
+def test_garbled_parameter_file_fails(tmp_path, edit):
+    parameters.write(tmp_path / "p.toml", ideal_parameters())
+    path = tmp_path / "p.toml"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(ParameterError):
+        parameters.read(path)
+
+
+def test_command_prints_each_level(tmp_path, capsys):
+    parameters.write(tmp_path / "p.toml", ideal_parameters(slope_x_diodes=2.15 * 1.02))
+    assert model_main([str(tmp_path / "p.toml")]) == 0
+    printed = capsys.readouterr().out
+    for name in ("fs", "half", "tenth"):
+        assert f"thd_pct_{name} = " in printed
