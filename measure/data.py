@@ -15,6 +15,19 @@ class DataError(ValueError):
     """A table that is missing, empty or not numeric."""
 
 
+def numbers(fields, count, where):
+    """Return fields as finite floats, exactly count of them."""
+    if len(fields) != count:
+        raise DataError(f"{where}: {len(fields)} fields, expected {count}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise DataError(f"{where}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DataError(f"{where}: not finite")
+    return values
+
+
 def read_table(path, columns):
     """Return the rows of a wrdata file as lists of floats, each exactly `columns` long."""
     path = Path(path)
@@ -24,16 +37,7 @@ def read_table(path, columns):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise DataError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise DataError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}:{number}: not finite")
-        rows.append(values)
+        rows.append(numbers(line.split(), columns, f"{path}:{number}"))
     if not rows:
         raise DataError(f"{path}: no data")
     return rows

@@ -5,7 +5,7 @@ import numpy as np
 from model.equations import FULL_SCALE, thermal_voltage
 from model.parameters import Parameters, Transconductor
 
-from .data import DataError, ngspice_errors, print_figure, read_table
+from .data import DataError, ngspice_errors, numbers, print_figure, read_table
 
 DECKS = ("resistors", "gm", "core", "levels", "out", "noise", "transfer")
 
@@ -20,16 +20,7 @@ def echoed(log, name, count):
     found = [line for line in log.splitlines() if line.split("=")[0].strip() == name]
     if len(found) != 1:
         raise DataError(f"'{name} =' printed {len(found)} times")
-    fields = found[0].split("=", 1)[1].split()
-    if len(fields) != count:
-        raise DataError(f"'{name} =' has {len(fields)} numbers, expected {count}")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError as error:
-        raise DataError(f"'{name} =': {error}") from None
-    if not all(np.isfinite(values)):
-        raise DataError(f"'{name} =': not finite")
-    return values
+    return numbers(found[0].split("=", 1)[1].split(), count, f"'{name} ='")
 
 
 def line_fit(x, y):

@@ -54,6 +54,3 @@ def output(vx, vy, p):
     # fold into R_L = ratio R_DEG
     return p.fold * p.resistor_ratio * p.r_deg * drains + p.fold_offset
 
-
-def ideal(vx, vy, vref=1.2):
-    return 1.2 * np.asarray(vx) * np.asarray(vy) / vref

@@ -8,7 +8,8 @@ predistorted by weak-inversion NMOS diode pairs, multiplied in a weak-inversion 
 its lower pair, and folded by PMOS mirrors into two grounded res_high_po loads. Every current is a
 ratio of Vref/R_B, so the gain rests on resistor and mirror ratios alone. During start-up a timer
 in the levels cell shorts each diode pair until the bias has settled, so the large diode gates
-start from x = y = 0.
+start from x = y = 0. A Python model of the same equations, with its parameters taken from block
+runs at each corner, gives the THD of the current reference over ten line cycles.
 
 ```
             VREF  EN
@@ -45,7 +46,9 @@ From `signoff run signoff/nowlan_quad.toml` of 2026-12-25. Every bench of the wh
 simulates the drawn core's extraction (`layout/core.tcl`, extracted by Magic) with the other four
 cells from their schematics, so each figure below is marked extracted. The tool's own table reads
 "on the schematic" for these rows, because four of the five cells are netlists; its notes list
-bias, gm, levels and out as the cells simulated without layout. The model is not built yet.
+bias, gm, levels and out as the cells simulated without layout. The model rows compare the
+line-cycle model, with parameters from block runs on the extracted core, against the whole
+multiplier.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -63,12 +66,17 @@ bias, gm, levels and out as the cells simulated without layout. The model is not
 | function_typical | at most 3% of FS | 2.49% | tt | extracted core | met |
 | function | at most 5% of FS | 2.74% | ss_cold | extracted core | met |
 | startup | at most 20 us | 16.5 us | ss_cold | extracted core | met (12.8 us at tt) |
-| model_agreement | at most 0.5% of FS | none | | model | pending |
+| model_agreement | at most 0.5% of FS | 0.25% | tt | model against extracted core | met |
+| x_slope_match (project row) | within +-3% | +0.68% | ss_cold | model bench, extracted core | met |
+| y_slope_match (project row) | within +-3% | -1.70% | tt | model bench, extracted core | met |
+| reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.099%, 0.099%, 0.102% | ss_cold | model | |
 
 At ss_hot the bandwidth is 387 kHz at Y = 0, 313 kHz at Y = +-FS/2 and 133 kHz at Y = +-FS
 (same run). `signoff run signoff/core.toml` judges the drawn core alone: DRC with the kit's
 KLayout deck and Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted
 layout fault. Open rows and unbuilt parts are listed, with their reasons, in `signoff/pending`.
+The run of `signoff/nowlan_quad.toml` caught its three planted faults: the bias OTA without its Miller capacitor fails
+ota_phase_margin, and the X diodes drawn at 0.5 um fail gain_error and x_slope_match.
 
 ## Sign-off
 
@@ -76,6 +84,13 @@ The project needs `signoff`, the sign-off command of this design flow (see `sign
 runs every testbench at the corners of `signoff/nowlan_quad.limits.toml` and holds each figure to
 the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+`signoff run signoff/nowlan_quad.toml --release` was run once, on 2026-12-25, and printed SIGNOFF
+FAIL. At a release nothing may be open, and the bandwidth row is open (133 kHz at ss_hot against
+300 kHz). Every other row, the lock comparison and the three planted faults passed in that run. A
+row shown out of reach can stand at a release only through the `out_of_reach` key of the locked
+limits, which the specification's owner sets, so nowlan_quad is not signed off for release. The
+bandwidth row stays in `signoff/pending` with its best figure and its three recorded reworks.
 
 | Corner | Process | VDD | Temperature | R and C |
 |---|---|---|---|---|
@@ -99,7 +114,8 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make gmid` | gm/ID of one core device at each corner, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
 | `make crossings` | block and dc benches at the corner crossings, recorded in `doc/crossings.md` |
-| `make plots` | draws the datasheet curves from the last sign-off run |
+| `make plots` | draws the datasheet curves from the last sign-off run and `make mc200` |
+| `python3 -m model PARAMETERS` | the reference THD at Y = +FS, +FS/2 and +FS/10 from a parameter file of the model bench |
 
 The leaf schematics in `xschem/` are the sources of the five cells. You open and edit them in xschem
 with the project setup (`xschem --rcfile xschem/xschemrc xschem/bias.sch`). Each sheet draws one
@@ -107,7 +123,9 @@ current branch a column, with VDD at the top and VSS at the bottom, and each dev
 reason for its size beside it. Every wire must reach a named label or pin, because `make netlist`
 rejects a netlist with an unnamed net. The top level `netlist/nowlan_quad.spice` is written by hand.
 The testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
-package, which has its own tests in `tests/`.
+package, which has its own tests in `tests/`. The model bench runs the block decks of
+`benches/model/` at each corner, fits the parameters of the `model` package, writes them to
+`parameters.toml` in its run folder and compares the model with the whole multiplier.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, and calls `make test`. The last whole CI run, on a clean clone with an empty HOME,
@@ -120,7 +138,7 @@ nothing beside the clone, so the lock comparison was not applicable.
 - `doc/design_review.rst`: the findings of the design review and the test that covers each.
 - `doc/notes/`: design failures met so far, with cause and fix.
 - `doc/gmid.md`: gm/ID of the core devices at each corner (generated by `make gmid`).
-- `doc/design.md`: blocks, currents, the pole budget and start-up.
+- `doc/design.md`: blocks, currents, the pole budget, start-up and the line-cycle model.
 - `doc/crossings.md`: block and dc benches at the corner crossings (generated by `make crossings`).
 - `doc/mismatch.md`: the 200-sample mismatch runs (generated by `make mc200`): 3 sigma of the
   feedthrough is -2.24% of FS at tt and -2.61% of FS at ss_cold, extracted core.

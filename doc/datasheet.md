@@ -2,13 +2,26 @@
 
 nowlan_quad multiplies two differential voltages and delivers
 V(OUTP) - V(OUTN) = 1.2 * Vx * Vy / Vref, with Vx = V(XP) - V(XN) and Vy = V(YP) - V(YN). You
-supply a 1.2 V reference on VREF, so full scale is +-1 V on each input and +-1 V at the output.
-The gain is set by resistor and mirror ratios, so it needs no trim.
+supply a 1.2 V reference on VREF, so full scale (FS) is +-1 V on each input and +-1 V at the output.
+The gain is set by resistor and mirror ratios, so it needs no trim. In a boost PFC controller X
+takes the rectified line voltage and Y the voltage loop's output, and the product is the current
+reference.
 
-Each figure below names its source: extracted (the drawn core, `layout/core.tcl`, extracted by
-Magic, with the other four cells from their schematics) or model. Every bench of the whole
-multiplier simulates the extracted core. The line-cycle model is not built yet. The runs are
-`signoff run signoff/nowlan_quad.toml` and `make mc200` of 2026-12-25.
+Each figure below names its source. Extracted means the drawn core (`layout/core.tcl`, extracted by
+Magic) with the other four cells from their schematics, and every bench of the whole multiplier
+simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
+at the same corner. The runs are `signoff run signoff/nowlan_quad.toml` and
+`signoff run signoff/core.toml` of 2026-12-25, and `make mc200` of 2026-12-25.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 4.5 to 5.5 V | regulated controller rail |
+| VREF | input | 1.2 V | MOS gate, no DC current |
+| EN | input | 0 or VDD | high enables, low turns every current off |
+| XP, XN, YP, YN | input | 1.0 to 2.0 V | +-1 V differential full scale at 1.5 V common mode |
+| OUTP, OUTN | output | 0.9 to 2.0 V | +-1 V differential full scale, about 1.44 V common mode |
 
 ## Operating conditions
 
@@ -24,7 +37,7 @@ multiplier simulates the extracted core. The line-cycle model is not built yet. 
 ## Electrical characteristics
 
 The worst value is taken over the corners tt, ss_hot, ss_cold and ff_cold unless the table names
-one corner.
+one corner. The corners are listed in the README.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
@@ -45,31 +58,74 @@ one corner.
 | Follower loop phase margin | inputs at -FS, 0, +FS | 65.2 deg | 63.3 deg (ff_cold) | 55 deg | extracted |
 | Smallest quad VDS | over the dc sweeps | 0.31 V | 0.28 V (ss_hot) | | extracted |
 | Output range | X = Y = +-FS | +-0.976 V | | | extracted |
+| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.080% | 0.099% (ss_cold) | | model |
+| Reference THD, Y = +FS/2 | the same | 0.080% | 0.099% (ss_cold) | | model |
+| Reference THD, Y = +FS/10 | the same | 0.082% | 0.102% (ss_cold) | | model |
+| Model against transistors | DC transfer at Y = +FS | 0.25% of FS | 0.25% of FS (tt) | 0.5% of FS | model and extracted |
+| Core area | drawn core | 217.8 x 655.0 um, 0.143 mm2 | | | layout |
 
 The bandwidth at Y = +-FS misses its limit in this release. Its status and reasons are kept in
 `signoff/pending`.
+
+## Line-cycle behaviour
+
+The reference THD is the distortion of the line current that the reference commands. The model
+unfolds the reference by the sign of the line voltage and takes harmonics 2 to 40 of 50 Hz over
+the fundamental, so an ideal rectified sine gives zero. The output noise of the .noise run is added
+as a seeded sequence, and it lies far below the distortion. Y is constant over the cycle, so at
+every Y the THD is set by the X path, and there by the X diodes' slope factor against the quad's.
+The model bench finds it 0.55% above the quad's at tt and 0.12% at ss_hot, and that difference
+alone, with every other parameter ideal, gives 0.081% and 0.018% in the model.
+
+| Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 |
+|---|---|---|---|---|
+| tt | 0.25 | 0.080% | 0.080% | 0.082% |
+| ss_hot | 0.13 | 0.018% | 0.018% | 0.023% |
+| ss_cold | 0.074 | 0.099% | 0.099% | 0.102% |
+| ff_cold | 0.17 | 0.097% | 0.097% | 0.099% |
+
+You can run the model on the parameters of any corner of a sign-off run:
+
+    python3 -m model build/signoff/nowlan_quad/spec/model/tt/parameters.toml
 
 ## Curves
 
 ![DC transfer at tt](plots/transfer_tt.png)
 
-The DC family at tt: X swept from -1 to +1 V at five values of Y.
+The DC family at tt: X swept from -1 to +1 V at five values of Y (extracted).
 
 ![Y-to-output response at ss_hot](plots/response_ss_hot.png)
 
-The small-signal response from Y at Vx = +1 V, normalised to its low-frequency gain. At
-Vy = +1 V the weak quad source node, the weak Y diode and the Y follower's drain set the -3 dB point
-near 133 kHz.
+The small-signal response from Y at Vx = +1 V at every Y of the ac testbench, normalised to its
+low-frequency gain (extracted, ss_hot). A negative Y gives the same curve as the positive one.
+At Vy = +-1 V the weak quad source node, the weak Y diode and the Y follower's drain set the -3 dB
+point near 133 kHz.
+
+![Feedthrough over 200 samples](plots/mismatch_feedthrough.png)
+
+The feedthrough of each of 200 mismatch samples at tt and at ss_cold (extracted, `make mc200`).
+Each sample's figure is the signed output farthest from zero over its four test points, so the
+distribution has no samples near zero.
+
+![Reference over two line cycles](plots/line_cycle_tt.png)
+
+The reference over two line cycles at tt, and its difference from the ideal product (model). The
+difference is mostly the gain error, which scales the whole reference and adds no distortion.
 
 ![Start-up at tt](plots/startup_tt.png)
 
-Start-up after a 10 us supply ramp and after EN rises at 10 us. With the inputs at zero the
-difference stays at zero, so those cases show OUTP (dashed). Each diode pair is shorted
-until a timer releases it about 3.5 us after the bias has settled, and the output then settles as the weak
-diode gates move to their levels.
+Start-up after a 10 us supply ramp and after EN rises at 10 us (extracted, tt). With the inputs
+at zero the difference stays at zero, so those cases show OUTP (dashed). Each diode pair is
+shorted until a timer releases it about 3.5 us after the bias has settled, and the output then
+settles as the weak diode gates move to their levels.
 
-The curves are drawn by `scripts/plots.py` from the files of a sign-off run
-(`make plots` after `make test`).
+![Drawn core](plots/core_layout.png)
+
+The drawn core: the X diode pair, the quad, the Y diode pair and the lower pair, each pair in its
+own p-well with dummies at the row ends, common-centroid (`layout/core.tcl`).
+
+The curves are drawn by `scripts/plots.py` from the files of a sign-off run and of `make mc200`
+(`make plots` after `make test` and `make mc200`).
 
 ## Enable
 

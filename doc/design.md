@@ -185,3 +185,44 @@ later (startup testbench, schematic, `doc/notes/startup-timer.md`). After the re
 row's worst is 16.5 us at ss_cold (`signoff run signoff/nowlan_quad.toml`, extracted core,
 2026-12-25). The startup testbench judges OUTP, OUTN and their difference, each within 10 mV of its final
 value.
+
+## Line-cycle model
+
+Ten line cycles are too long for the transistors in CI, so the reference's THD comes from a model
+(`model/`) that follows the multiplier block by block. Each transconductor gives its two diode
+currents, and each diode pair, pair and fold acts on them as in the gain section:
+
+    I_A = I_O (1 + e_O) + 2 a (1 + e_G) Vin / R_DEG
+    I_B = I_O (1 - e_O) - 2 a (1 - e_G) Vin / R_DEG
+    V_X = 2 n_DX U_T atanh((I_A - I_B) / (I_A + I_B))        and V_Y with n_DY
+    I(S1) - I(S2) = I_EE tanh(V_Y / (2 n_L U_T))              each quad source adds I_B
+    I(DP) - I(DN) = (I(S1) - I(S2)) tanh(V_X / (2 n_Q U_T))
+    V(OUTP) - V(OUTN) = k R_L (I(DP) - I(DN)) + V_0,          R_L = rho R_DEG
+
+The model bench (`python3 -m measure.modelbench`, bench `model` of the sign-off) takes every
+parameter from block runs at the corner being signed off, with the extracted core, and then runs
+the whole multiplier's DC sweep at Y = +FS for the agreement row.
+
+| Parameters | Block run (`benches/model/`) | tt |
+|---|---|---|
+| I_O, a, e_O, e_G of each transconductor | `gm.sp`: bias and both transconductors, outputs held at the diode levels, Vin swept over +-1 V | 19.07 uA, 0.9943, e_O and e_G below 1e-10 |
+| n_DX, n_Q | `core.sp`: X diodes fed 2 I_U (1 +- x), quad sources fed I_EE + I_B and I_B | 2.194, 2.182 |
+| n_DY, n_L | `core.sp`: Y diodes fed 2 I_U (1 +- y), lower pair on an I_EE sink, drains held | 2.141, 2.178 |
+| I_EE, I_B | `levels.sp`: bias and levels, tail and quad sources held at their levels | 18.95 uA, 5.73 uA |
+| k, V_0 | `out.sp`: bias and out, drain currents forced | 0.99995, 2 pV |
+| R_DEG, rho | `resistors.sp`: the res_high_po strings at their working voltages | 125.6 kohm, 0.6000 |
+| output noise density | `noise.sp`: .noise of the whole multiplier at Vx = +1 V, Vy = 0 | 0.48 uV/rtHz at 1 kHz |
+
+Figures from `signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core. The X diodes
+carry about the same current density as the quad devices, and their n lies 0.12% to 0.68% above the
+quad's. The Y diodes carry twice the lower pair's density, and their n lies 0.85% to 1.7% below it,
+which lowers the gain at small Y by as much. The sign-off holds both differences within 3% (rows
+x_slope_match and y_slope_match). The model agrees with the transistors within 0.074% (ss_cold) to
+0.25% (tt) of FS against the 0.5% of the model_agreement row. The difference grows faster than X,
+so it is one of shape: each pair's n is fitted as one figure over the sweep, while the devices' n
+changes a little with current.
+
+The planted fault `tests/faults/x_diodes_short.patch` draws and netlists the X diodes at 0.5 um.
+Their n falls 6.9% to 10.1% below the quad's, the gain error reaches -7.8% to -9.8% and the model's
+THD at Y = +FS rises from 0.080% to 1.3% at tt (the fault runs of `signoff run` and a model bench run
+at tt on a patched copy, 2026-12-25). Both gain_error and x_slope_match catch it.
