@@ -129,8 +129,9 @@ package, which has its own tests in `tests/`. The model bench runs the block dec
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, and calls `make test`. The last whole CI run, on a clean clone with an empty HOME,
-took about 10 minutes on 8 cores (`make test` 609 s), nearly all of it the two sign-off runs, with
-nothing beside the clone, so the lock comparison was not applicable.
+with the locked limits beside it, took about 15 minutes on 8 cores (`make test` 918 s). Nearly all
+of it is the two sign-off runs, and the three planted faults of nowlan_quad take about 6 minutes of
+it. The lock comparison passed in both configurations.
 
 ## Documents
 
