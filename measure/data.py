@@ -28,6 +28,14 @@ def numbers(fields, count, where):
     return values
 
 
+def echoed(log, name, count):
+    """The numbers of the one line 'name = a b ...' of a log, exactly count of them."""
+    found = [line for line in log.splitlines() if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise DataError(f"'{name} =' printed {len(found)} times")
+    return numbers(found[0].split("=", 1)[1].split(), count, f"'{name} ='")
+
+
 def read_table(path, columns):
     """Return the rows of a wrdata file as lists of floats, each exactly `columns` long."""
     path = Path(path)

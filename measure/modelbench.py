@@ -2,25 +2,12 @@
 
 import numpy as np
 
-from model.equations import FULL_SCALE, thermal_voltage
+from model.equations import FULL_SCALE, MIRROR, thermal_voltage
 from model.parameters import Parameters, Transconductor
 
-from .data import DataError, ngspice_errors, numbers, print_figure, read_table
+from .data import DataError, echoed, ngspice_errors, print_figure, read_table
 
 DECKS = ("resistors", "gm", "core", "levels", "out", "noise", "transfer")
-
-# drive of the core deck: 2 I_U a diode at zero, I_EE + I_B and I_B into the quad sources
-UNIT = 9.6e-6
-QUAD_DIFFERENCE = 2.0 * UNIT
-LOWER_TAIL = 2.0 * UNIT
-
-
-def echoed(log, name, count):
-    """The numbers of the line 'name = a b ...' that a deck echoed, exactly count of them."""
-    found = [line for line in log.splitlines() if line.split("=")[0].strip() == name]
-    if len(found) != 1:
-        raise DataError(f"'{name} =' printed {len(found)} times")
-    return numbers(found[0].split("=", 1)[1].split(), count, f"'{name} ='")
 
 
 def line_fit(x, y):
@@ -33,7 +20,7 @@ def line_fit(x, y):
     return float(slope), float(intercept)
 
 
-def transconductor_fit(vin, current_a, current_b, r_deg, mirror=2.0):
+def transconductor_fit(vin, current_a, current_b, r_deg, mirror=MIRROR):
     """Transconductor parameters from its two output currents against its input."""
     slope_a, zero_a = line_fit(vin, current_a)
     slope_b, zero_b = line_fit(vin, current_b)
@@ -94,8 +81,9 @@ def parameters(corner, temperature, folder, logs):
     v_lower, lower_1, lower_2 = rows[:, 7], -rows[:, 9], -rows[:, 11]
     slope_x_diodes = diode_slope(x, v_quad, ut)
     slope_y_diodes = diode_slope(x, v_lower, ut)
-    slope_quad = pair_slope(v_quad, quad_p - quad_n, QUAD_DIFFERENCE, ut)
-    slope_lower = pair_slope(v_lower, lower_1 - lower_2, LOWER_TAIL, ut)
+    quad_difference, lower_tail = echoed(logs["core"], "drive", 2)
+    slope_quad = pair_slope(v_quad, quad_p - quad_n, quad_difference, ut)
+    slope_lower = pair_slope(v_lower, lower_1 - lower_2, lower_tail, ut)
 
     tail, standing_1, standing_2 = echoed(logs["levels"], "levels", 3)
 
@@ -154,9 +142,8 @@ def main(argv=None):
     from pathlib import Path
 
     from model.equations import output
-    from model.linecycle import reference, thd_pct
+    from model.linecycle import LEVELS, reference, thd_pct
     from model.parameters import write
-    from model.__main__ import LEVELS
 
     parser = argparse.ArgumentParser(prog="python3 -m measure.modelbench")
     parser.add_argument("--seed", type=int, default=1, help="seed of the model's noise sequence")

@@ -3,10 +3,8 @@
 import argparse
 import sys
 
-from .linecycle import CYCLES, LINE_HZ, reference, thd_pct
+from .linecycle import CYCLES, LEVELS, LINE_HZ, reference, thd_pct
 from .parameters import ParameterError, read
-
-LEVELS = (("fs", 1.0), ("half", 0.5), ("tenth", 0.1))
 
 
 def main(argv=None):

@@ -9,6 +9,9 @@ CYCLES = 10
 SAMPLE_HZ = 100e3
 HARMONICS = 40
 
+# Y over the cycle: the range that a PFC's voltage loop uses
+LEVELS = (("fs", 1.0), ("half", 0.5), ("tenth", 0.1))
+
 
 def noise(p, count, sample_hz, seed):
     """Seeded output noise with the density of p's .noise table (V)."""

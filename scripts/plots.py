@@ -65,14 +65,12 @@ def startup(run, target):
 
 
 def mismatch(folder, target):
+    from measure.data import echoed
     fig, axis = figure()
     for corner in ("tt", "ss_cold"):
         values = []
         for log in sorted((folder / corner / "spec" / "mc").glob(f"{corner}_sample_*/post.log")):
-            found = [line for line in log.read_text().splitlines() if line.startswith("feedthrough_pct = ")]
-            if len(found) != 1:
-                raise SystemExit(f"plots: {log} has {len(found)} feedthrough lines")
-            values.append(float(found[0].split("=")[1]))
+            values += echoed(log.read_text(), "feedthrough_pct", 1)
         if len(values) != 200:
             raise SystemExit(f"plots: {len(values)} samples at {corner}, expected 200")
         values = np.array(values)
@@ -86,12 +84,12 @@ def mismatch(folder, target):
 
 
 def line_cycle(run, target):
-    from model.linecycle import reference, thd_pct
+    from model.linecycle import LEVELS, reference, thd_pct
     from model.parameters import read
 
     p = read(run / "model" / "tt" / "parameters.toml")
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.6), dpi=100, sharex=True)
-    for level in (1.0, 0.5, 0.1):
+    for _, level in LEVELS:
         time, vx, ref = reference(p, level)
         shown = time < 0.04
         label = f"Vy = {level:.1f} V, THD {thd_pct(time, ref):.3f}%"

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import modelbench
+from measure import data
 from measure.data import DataError
 from model.equations import thermal_voltage
 
@@ -12,14 +13,14 @@ UT = thermal_voltage(27.0)
 
 def test_echoed_reads_one_line():
     log = "levels = 1.9e-05 5.7E-06 5.7e-06\nother = 1\n"
-    assert modelbench.echoed(log, "levels", 3) == [1.9e-05, 5.7e-06, 5.7e-06]
+    assert data.echoed(log, "levels", 3) == [1.9e-05, 5.7e-06, 5.7e-06]
 
 
 @pytest.mark.parametrize("log", ["", "levels = 1 2\n", "levels = 1 2 x\n", "levels = 1 2 3\nlevels = 1 2 3\n",
                                  "levels = 1 nan 3\n"])
 def test_echoed_fails_on_a_missing_or_garbled_line(log):
     with pytest.raises(DataError):
-        modelbench.echoed(log, "levels", 3)
+        data.echoed(log, "levels", 3)
 
 
 def test_transconductor_fit_recovers_known_outputs():
@@ -77,15 +78,16 @@ def write_tables(folder, n_diodes=2.19, n_quad=2.18):
     x = np.linspace(-0.9, 0.9, 37)
     v_x = 2 * n_diodes * UT * np.arctanh(x)
     v_y = 2 * 2.14 * UT * np.arctanh(x)
-    quad = modelbench.QUAD_DIFFERENCE * np.tanh(v_x / (2 * n_quad * UT))
-    lower = modelbench.LOWER_TAIL * np.tanh(v_y / (2 * 2.17 * UT))
+    quad = 20e-6 * np.tanh(v_x / (2 * n_quad * UT))
+    lower = 18e-6 * np.tanh(v_y / (2 * 2.17 * UT))
     # drain currents leave the holding sources, so the tables hold them negative
     np.savetxt(folder / "core", np.column_stack([x, v_x, x, -(25e-6 + quad) / 2, x, -(25e-6 - quad) / 2,
                                                  x, v_y, x, -(19e-6 + lower) / 2, x, -(19e-6 - lower) / 2]))
     difference = np.linspace(-16e-6, 16e-6, 33)
     np.savetxt(folder / "out", np.column_stack([difference, 75e3 * 1.01 * difference]))
     np.savetxt(folder / "noise", [[10, 3e-6], [1e3, 5e-7], [1e5, 3e-7]])
-    return {"resistors": "resistors = 125000 75000\n", "levels": "levels = 1.9e-05 5.7e-06 5.8e-06\n"}
+    return {"resistors": "resistors = 125000 75000\n", "levels": "levels = 1.9e-05 5.7e-06 5.8e-06\n",
+            "core": "drive = 2e-05 1.8e-05\n"}
 
 
 def test_parameters_from_known_tables(tmp_path):
@@ -100,6 +102,20 @@ def test_parameters_from_known_tables(tmp_path):
     assert p.fold == pytest.approx(1.01)
     assert p.resistor_ratio == pytest.approx(0.6)
     assert p.noise_density == (3e-6, 5e-7, 3e-7)
+
+
+def test_parameters_follow_the_drive_that_the_deck_echoed(tmp_path):
+    # the quad table was made with 20 uA of difference: twice that reads a much larger n,
+    # half of it puts the drain difference beyond the drive, and no drive line fails
+    logs = write_tables(tmp_path)
+    logs["core"] = "drive = 4e-05 1.8e-05\n"
+    assert modelbench.parameters("tt", 27.0, tmp_path, logs).slope_quad > 1.5 * 2.18
+    logs["core"] = "drive = 1e-05 1.8e-05\n"
+    with pytest.raises(DataError):
+        modelbench.parameters("tt", 27.0, tmp_path, logs)
+    logs["core"] = "levels = 1\n"
+    with pytest.raises(DataError):
+        modelbench.parameters("tt", 27.0, tmp_path, logs)
 
 
 @pytest.mark.parametrize("missing", ["gm", "core", "out", "noise"])

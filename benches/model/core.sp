@@ -30,5 +30,10 @@ xcorey vdd 0 0 0 ay by sy tail lq lq l1 l2 core
 set num_threads=1
 dc vs -0.9 0.9 0.05
 wrdata core v(ax,bx) i(vdp) i(vdn) v(ay,by) i(vl1) i(vl2)
+
+* report the quad's source difference and the lower tail for the fits
+let quad_drive = @is1[dc] - @is2[dc]
+let lower_drive = @itail[dc]
+echo "drive = $&quad_drive $&lower_drive"
 .endc
 .end

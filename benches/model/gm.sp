@@ -15,7 +15,7 @@ en inn_s 0 vol='1.5-v(d)/2'
 rp inp_s inp 10k
 rn inn_s inn 10k
 
-* outputs held at the diode levels of the core at zero input
+* outputs held at the diode levels of the core at zero input, tt
 vax ax 0 1.25
 vbx bx 0 1.25
 vay ay 0 1.06

@@ -6,7 +6,7 @@ rref vref_s vref 1k
 ren vdd en 10k
 xbias vdd 0 vref en pb pc nc bias
 
-* nodes held at their levels at zero input
+* nodes held at their levels at zero input, tt
 vtail tail 0 0.386
 vs1 s1 0 0.657
 vs2 s2 0 0.657

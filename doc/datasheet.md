@@ -62,7 +62,7 @@ one corner. The corners are listed in the README.
 | Reference THD, Y = +FS/2 | the same | 0.080% | 0.099% (ss_cold) | | model |
 | Reference THD, Y = +FS/10 | the same | 0.082% | 0.102% (ss_cold) | | model |
 | Model against transistors | DC transfer at Y = +FS | 0.25% of FS | 0.25% of FS (tt) | 0.5% of FS | model and extracted |
-| Core area | drawn core | 217.8 x 655.0 um, 0.143 mm2 | | | layout |
+| Core area | drawn core | 217.8 x 655.0 um, 0.143 mm2 | | | drawn layout (`signoff run signoff/core.toml`) |
 
 The bandwidth at Y = +-FS misses its limit in this release. Its status and reasons are kept in
 `signoff/pending`.
@@ -73,9 +73,9 @@ The reference THD is the distortion of the line current that the reference comma
 unfolds the reference by the sign of the line voltage and takes harmonics 2 to 40 of 50 Hz over
 the fundamental, so an ideal rectified sine gives zero. The output noise of the .noise run is added
 as a seeded sequence, and it lies far below the distortion. Y is constant over the cycle, so at
-every Y the THD is set by the X path, and there by the X diodes' slope factor against the quad's.
-The model bench finds it 0.55% above the quad's at tt and 0.12% at ss_hot, and that difference
-alone, with every other parameter ideal, gives 0.081% and 0.018% in the model.
+every Y the THD is set by the X path. Its main term is the X diodes' slope factor against the
+quad's, which the model bench finds 0.55% above the quad's at tt and 0.12% above it at ss_hot, the
+corner of the lowest THD (same run).
 
 | Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 |
 |---|---|---|---|---|
