@@ -128,10 +128,11 @@ package, which has its own tests in `tests/`. The model bench runs the block dec
 `parameters.toml` in its run folder and compares the model with the whole multiplier.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
-and the kit, and calls `make test`. The last whole CI run, on a clean clone with an empty HOME,
-with the locked limits beside it, took about 15 minutes on 8 cores (`make test` 918 s). Nearly all
-of it is the two sign-off runs, and the three planted faults of nowlan_quad take about 6 minutes of
-it. The lock comparison passed in both configurations.
+and the kit, and calls `make test`. The last whole CI runs, on clean clones with an empty HOME,
+took about 15 minutes on 8 cores: `make test` 844 s with the locked limits beside the clone, where
+the lock comparison passed in both configurations, and 871 s with nothing beside it, where it was
+not applicable. Nearly all of it is the two sign-off runs, and the three planted faults of
+nowlan_quad take about 6 minutes of it.
 
 ## Documents
 
