@@ -1,6 +1,6 @@
 # nowlan_quad build and test
 
-CELLS := bias gm core levels out
+CELLS := bias gmx gm core levels out
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -32,7 +32,7 @@ build/layout/core.gds: layout/core.tcl
 	@grep '^core:' build/layout/core.log
 
 # main job: the product transient at the typical corner
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/nowlan_quad.toml tran --corner tt
 
 unit:

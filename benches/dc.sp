@@ -9,6 +9,7 @@ vyd yd 0 0
 .control
 set num_threads=1
 save xh.xp xh.xn xh.yp xh.yn xh.vref outp outn xh.xdut.dp xh.xdut.dn xh.xdut.s1 xh.xdut.s2
++ xh.xdut.xout.fp xh.xdut.xout.fn
 
 * sweep X at five Y values
 foreach vy -1 -0.5 0 0.5 1
@@ -21,7 +22,9 @@ foreach vy -1 -0.5 0 0.5 1
   let vds2 = v(xh.xdut.dn) - v(xh.xdut.s1)
   let vds3 = v(xh.xdut.dp) - v(xh.xdut.s2)
   let vds4 = v(xh.xdut.dn) - v(xh.xdut.s2)
-  wrdata dc_$vy vx vyin v(xh.vref) vout vds1 vds2 vds3 vds4
+  let vcp = v(xh.xdut.xout.fp) - v(xh.xdut.dp)
+  let vcn = v(xh.xdut.xout.fn) - v(xh.xdut.dn)
+  wrdata dc_$vy vx vyin v(xh.vref) vout vds1 vds2 vds3 vds4 vcp vcn
 end
 .endc
 .end

@@ -22,11 +22,11 @@ set PER_ROW 8        ;# pieces in one row at most
 set DUMMY_NF 2       ;# fingers of the dummy at each row end, tied to the well
 # group: name, L in um, units of each side, drain of A and B, gate of A and B, source and well
 set GROUPS {
-    {X  2 8 AX BX AX BX SX}
+    {X  2 4 AX BX AX BX SX}
     {Q1 2 4 DP DN AX BX S1}
     {Q2 2 4 DP DN BX AX S2}
     {Y  4 2 AY BY AY BY SY}
-    {L  4 2 S1 S2 AY BY TAIL}
+    {L  4 1 S1 S2 AY BY TAIL}
 }
 # tiers from top to bottom; the groups of a tier sit side by side. The X diodes lie between the two
 # halves of the quad that they drive, the lower pair under the Y diodes that drive it.

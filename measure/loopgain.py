@@ -165,6 +165,17 @@ def margins(folder, loop_count, point_count):
     return result
 
 
+def instance_cells(items, default_cell):
+    """(instance, cell) for each INSTANCE or INSTANCE=CELL item."""
+    pairs = []
+    for item in items:
+        instance, sign, cell = item.partition("=")
+        if not instance or (sign and not cell):
+            raise DataError(f"instance {item}: expected INSTANCE or INSTANCE=CELL")
+        pairs.append((instance, cell or default_cell))
+    return pairs
+
+
 def main(argv=None):
     import argparse
     import os
@@ -179,7 +190,8 @@ def main(argv=None):
     parser.add_argument("--harness", required=True, help="harness that includes the top netlist")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--path", required=True, help="hierarchy down to the top netlist, such as xh.xdut")
-    parser.add_argument("--instance", action="append", required=True, help="instance of the cell in the top")
+    parser.add_argument("--instance", action="append", required=True,
+                        help="instance of the cell in the top, or INSTANCE=CELL for another cell")
     parser.add_argument("--break", dest="breaks", action="append", required=True,
                         help="INSTANCE:TERMINAL inside the cell, terminal counted from 1")
     parser.add_argument("--point", action="append", default=[],
@@ -208,14 +220,16 @@ def main(argv=None):
             raise DataError(f"point {item}: expected SOURCE=VALUE")
         points.append(pairs)
 
-    # cut copy of the cell and a top that uses it for the chosen instances
+    # cut copy of each cell and a top that uses it for the chosen instances
     cells = Path(netlist).read_text()
-    broken_name = f"{args.cell}_loopbreak"
-    broken, probes = break_loops(cells, args.cell, breaks, broken_name)
     top = Path(args.top).read_text()
-    loops = []
-    for instance in args.instance:
-        top = replace_instance_cell(top, instance, args.cell, broken_name)
+    broken, loops = [], []
+    for instance, cell in instance_cells(args.instance, args.cell):
+        broken_name = f"{cell}_loopbreak"
+        text, probes = break_loops(cells, cell, breaks, broken_name)
+        if text not in broken:
+            broken.append(text)
+        top = replace_instance_cell(top, instance, cell, broken_name)
         path = f"{args.path}.{instance}".lower()
         loops += [(path, net.lower(), probe) for net, probe in probes]
 
@@ -223,7 +237,7 @@ def main(argv=None):
         "* loop gain by double injection",
         f".include {header}",
         f".include {netlist}",
-        broken,
+        *broken,
         without_includes(top),
         without_includes(Path(args.harness).read_text()),
         without_includes(Path(args.deck).read_text()),

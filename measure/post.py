@@ -19,15 +19,18 @@ STARTUP_SIGNALS = ("OUTP", "OUTN", "difference")
 AC_POINTS = {"0": "bandwidth_khz", "0.5": "bandwidth_yhalf_khz", "-0.5": "bandwidth_yneghalf_khz",
              "1": "bandwidth_yfull_khz", "-1": "bandwidth_yneg_full_khz"}
 PSR_POINTS = 7
+YSWEEP_X = ("1", "-1", "0.5")
+YSWEEP_GAINS = {"gain_tenth_pct": 0.1, "gain_half_pct": 0.5, "gain_full_pct": 1.0}
 
 
 def dc(folder):
-    family, vref, vds = [], [], []
+    family, vref, vds, cascode = [], [], [], []
     for name in ("-1", "-0.5", "0", "0.5", "1"):
-        rows = np.array(read_table(folder / f"dc_{name}", 16))
+        rows = np.array(read_table(folder / f"dc_{name}", 20))
         family.append((float(np.mean(rows[:, 3])), rows[:, 1], rows[:, 7]))
         vref.append(rows[:, 5])
         vds.append(rows[:, 9:16:2])
+        cascode.append(rows[:, 17:20:2])
     vref = np.concatenate(vref)
     if np.ptp(vref) > 1e-3:
         raise DataError("reference moved during the sweeps")
@@ -38,6 +41,30 @@ def dc(folder):
         raise DataError("Y = +FS and -FS sweeps not found")
     print_figure("nonlinearity_pct", transfer.nonlinearity_pct(full, FULL_SCALE, reference))
     print_figure("quad_vds_min_v", lowest(np.concatenate([v.ravel() for v in vds])))
+    print_figure("cascode_vds_min_v", lowest(np.concatenate([v.ravel() for v in cascode])))
+
+
+def ysweep(folder):
+    gains = {name: [] for name in YSWEEP_GAINS}
+    nonlinearity = []
+    for name in YSWEEP_X:
+        path = folder / f"ysweep_{name}"
+        rows = np.array(read_table(path, 8))
+        vx, vy, vref, vout = rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7]
+        if np.ptp(vref) > 1e-3:
+            raise DataError(f"{path}: reference moved during the sweep")
+        try:
+            for figure, fraction in YSWEEP_GAINS.items():
+                gains[figure].append(transfer.symmetric_gain_pct(vy, vx, vref, vout, fraction * FULL_SCALE))
+            nonlinearity.append(transfer.y_nonlinearity_pct(vy, vout, FULL_SCALE))
+        except DataError as error:
+            raise DataError(f"{path}: {error}") from None
+
+    # print each Y magnitude, then the worst of all
+    for figure, values in gains.items():
+        print_figure(figure, timing.signed_worst(values))
+    print_figure("gain_worst_pct", timing.signed_worst(sum(gains.values(), [])))
+    print_figure("nonlinearity_pct", highest(nonlinearity))
 
 
 def mc(folder):
@@ -108,7 +135,7 @@ def highest(values):
     return max(values)
 
 
-BENCHES = {"dc": dc, "mc": mc, "ac": ac, "psr": psr, "tran": tran, "startup": startup}
+BENCHES = {"dc": dc, "ysweep": ysweep, "mc": mc, "ac": ac, "psr": psr, "tran": tran, "startup": startup}
 
 
 def main(argv):

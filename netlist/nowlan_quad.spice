@@ -6,7 +6,7 @@
 xbias VDD VSS VREF EN PB PC NC bias
 
 * transconductors
-xgmx VDD VSS PB PC XP XN AX BX gm
+xgmx VDD VSS PB PC XP XN AX BX gmx
 xgmy VDD VSS PB PC YP YN AY BY gm
 
 * predistortion, lower pair and quad

@@ -295,3 +295,15 @@ def test_data_main_judges_a_log(tmp_path):
     assert data.main([str(broken)]) == 1
     assert data.main([str(tmp_path / "absent.log")]) == 2
     assert data.main([]) == 2
+
+
+def test_instance_cells_default_and_named():
+    assert loopgain.instance_cells(["xgmx=gmx", "xgmy"], "gm") == [("xgmx", "gmx"), ("xgmy", "gm")]
+    assert loopgain.instance_cells(["xgmy", "xgmx=gmx"], "gm") == [("xgmy", "gm"), ("xgmx", "gmx")]
+
+
+def test_instance_cells_garbled():
+    with pytest.raises(loopgain.DataError):
+        loopgain.instance_cells(["xgmx="], "gm")
+    with pytest.raises(loopgain.DataError):
+        loopgain.instance_cells(["=gmx"], "gm")

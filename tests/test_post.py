@@ -18,13 +18,13 @@ def write(path, *columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def dc_family(folder, gain=1.0, vds=0.4):
+def dc_family(folder, gain=1.0, vds=0.4, cascode=(1.1, 0.9)):
     x = np.linspace(-1, 1, 41)
     for vy in (-1, -0.5, 0, 0.5, 1):
         vout = gain * x * vy
         write(folder / f"dc_{vy}", x, x, np.full_like(x, vy), np.full_like(x, 1.2), vout,
               np.full_like(x, vds), np.full_like(x, vds + 0.1), np.full_like(x, vds + 0.2),
-              np.full_like(x, vds + 0.3))
+              np.full_like(x, vds + 0.3), np.full_like(x, cascode[0]), np.full_like(x, cascode[1]))
 
 
 def figures(capsys):
@@ -42,6 +42,13 @@ def test_dc_known(tmp_path, capsys):
     assert got["gain_error_pct"] == pytest.approx(-2.0)
     assert got["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
     assert got["quad_vds_min_v"] == pytest.approx(0.35)
+    assert got["cascode_vds_min_v"] == pytest.approx(0.9)
+
+
+def test_dc_cascode_lowest_either_side(tmp_path, capsys):
+    dc_family(tmp_path, cascode=(0.2, 0.7))
+    post.dc(tmp_path)
+    assert figures(capsys)["cascode_vds_min_v"] == pytest.approx(0.2)
 
 
 def test_dc_missing_sweep(tmp_path):
@@ -200,3 +207,127 @@ def test_main_rejects_unknown(tmp_path):
     assert post.main(["post", "nonsense", str(tmp_path)]) == 2
     assert post.main(["post", "dc", str(tmp_path / "absent")]) == 2
     assert post.main(["post", "dc", str(tmp_path)]) == 1
+
+
+def ysweep_family(folder, gains=None, bows=None, offset=0.01, reach=1.05):
+    """Write the three X sweeps, each with its own (small-Y gain, full-scale gain) and bow."""
+    gains, bows = gains or {}, bows or {}
+    y = np.linspace(-reach, reach, int(round(40 * reach)) + 1)
+    for name in post.YSWEEP_X:
+        vx = float(name)
+        small, full = gains.get(name, (0.97, 0.99))
+
+        # add an odd cubic so that the gain at Y = +-a is small + (full - small) * a^2
+        vout = vx * (small * y + (full - small) * y**3) + bows.get(name, 0.0) * y**2 + offset
+        write(folder / f"ysweep_{name}", y, np.full_like(y, vx), y, np.full_like(y, 1.2), vout)
+
+
+def unity():
+    return {name: (1.0, 1.0) for name in post.YSWEEP_X}
+
+
+def rewrite(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_ysweep_known_gain(tmp_path, capsys):
+    ysweep_family(tmp_path)
+    post.ysweep(tmp_path)
+    got = figures(capsys)
+    assert got["gain_tenth_pct"] == pytest.approx(-2.98, abs=1e-6)
+    assert got["gain_half_pct"] == pytest.approx(-2.5, abs=1e-6)
+    assert got["gain_full_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(-2.98, abs=1e-6)
+
+
+def test_ysweep_catches_factor_of_two_and_sign(tmp_path, capsys):
+    ysweep_family(tmp_path, {name: (2.0, 2.0) for name in post.YSWEEP_X})
+    post.ysweep(tmp_path)
+    assert figures(capsys)["gain_worst_pct"] == pytest.approx(100.0, abs=1e-6)
+    ysweep_family(tmp_path, {"-1": (-0.97, -0.99)})
+    post.ysweep(tmp_path)
+    got = figures(capsys)
+    assert got["gain_full_pct"] == pytest.approx(-199.0, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(-199.0, abs=1e-6)
+
+
+def test_ysweep_uses_reference(tmp_path, capsys):
+    ysweep_family(tmp_path, unity())
+    for name in post.YSWEEP_X:
+        path = tmp_path / f"ysweep_{name}"
+        rows = np.loadtxt(path)
+        rows[:, 5] = 2.4
+        rewrite(path, rows)
+    post.ysweep(tmp_path)
+    assert figures(capsys)["gain_worst_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_ysweep_offset_cancels(tmp_path, capsys):
+    ysweep_family(tmp_path, offset=0.2)
+    post.ysweep(tmp_path)
+    assert figures(capsys)["gain_worst_pct"] == pytest.approx(-2.98, abs=1e-6)
+
+
+def test_ysweep_worst_both_orders(tmp_path, capsys):
+    ysweep_family(tmp_path, {"1": (0.97, 0.99), "-1": (1.02, 0.985), "0.5": (0.99, 1.005)})
+    post.ysweep(tmp_path)
+    got = figures(capsys)
+    assert got["gain_tenth_pct"] == pytest.approx(-2.98, abs=1e-6)
+    assert got["gain_full_pct"] == pytest.approx(-1.5, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(-2.98, abs=1e-6)
+
+    ysweep_family(tmp_path, {"1": (0.99, 1.02), "-1": (1.04, 0.985), "0.5": (0.975, 0.99)})
+    post.ysweep(tmp_path)
+    got = figures(capsys)
+    assert got["gain_tenth_pct"] == pytest.approx(3.945, abs=1e-6)
+    assert got["gain_full_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(3.945, abs=1e-6)
+
+
+def test_ysweep_known_nonlinearity(tmp_path, capsys):
+    ysweep_family(tmp_path, unity())
+    post.ysweep(tmp_path)
+    assert figures(capsys)["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    # b*y^2 sampled every 0.05 V over +-FS has a mean of 0.35b, so it peaks 0.65b off its line
+    ysweep_family(tmp_path, unity(), {name: 0.004 for name in post.YSWEEP_X})
+    post.ysweep(tmp_path)
+    got = figures(capsys)
+    assert got["nonlinearity_pct"] == pytest.approx(0.26, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ysweep_nonlinearity_worst_both_orders(tmp_path, capsys):
+    ysweep_family(tmp_path, unity(), {"1": 0.004, "-1": -0.002})
+    post.ysweep(tmp_path)
+    assert figures(capsys)["nonlinearity_pct"] == pytest.approx(0.26, abs=1e-6)
+    ysweep_family(tmp_path, unity(), {"-1": 0.002, "0.5": -0.004})
+    post.ysweep(tmp_path)
+    assert figures(capsys)["nonlinearity_pct"] == pytest.approx(0.26, abs=1e-6)
+
+
+def test_ysweep_missing_table(tmp_path):
+    ysweep_family(tmp_path)
+    (tmp_path / "ysweep_0.5").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.ysweep(tmp_path)
+
+
+def test_ysweep_garbled(tmp_path):
+    ysweep_family(tmp_path)
+    path = tmp_path / "ysweep_-1"
+    lines = path.read_text().splitlines()
+    for garbled in (lines[20].replace("e", "x", 1), " ".join(lines[20].split()[:6])):
+        path.write_text("\n".join(lines[:20] + [garbled] + lines[21:]) + "\n")
+        with pytest.raises(post.DataError):
+            post.ysweep(tmp_path)
+
+
+@pytest.mark.parametrize("low, high", [(-1.05, 0.95), (-0.95, 1.05)])
+def test_ysweep_short_of_full_scale(tmp_path, low, high):
+    ysweep_family(tmp_path)
+    path = tmp_path / "ysweep_0.5"
+    rows = np.loadtxt(path)
+    rewrite(path, rows[(rows[:, 3] > low - 1e-9) & (rows[:, 3] < high + 1e-9)])
+    with pytest.raises(post.DataError, match="does not reach"):
+        post.ysweep(tmp_path)

@@ -52,20 +52,10 @@ T {NC replica} 2440 -160 0 0 0.4 0.4 {}
 T {unit, 1.92 uA} 2531.25 26 0 0 0.2 0.2 {}
 T {unit cascode, L=4
 against impact ionization} 2531.25 186 0 0 0.2 0.2 {}
-T {unit, 1.92 uA} 2831.25 26 0 0 0.2 0.2 {}
-T {unit cascode, L=4
-against impact ionization} 2831.25 186 0 0 0.2 0.2 {}
-T {unit, 1.92 uA} 3131.25 26 0 0 0.2 0.2 {}
-T {unit cascode, L=4
-against impact ionization} 3131.25 186 0 0 0.2 0.2 {}
-T {unit, 1.92 uA} 3431.25 26 0 0 0.2 0.2 {}
-T {unit cascode, L=4
-against impact ionization} 3431.25 186 0 0 0.2 0.2 {}
-T {unit, 1.92 uA} 3731.25 26 0 0 0.2 0.2 {}
-T {unit cascode, L=4
-against impact ionization} 3731.25 186 0 0 0.2 0.2 {}
-T {out cascode replica} 2531.25 446 0 0 0.2 0.2 {}
-T {8 x 13.7 kohm} 2535 566 0 0 0.2 0.2 {}
+T {out cascode replica
+at 1/5 of its density} 2531.25 446 0 0 0.2 0.2 {}
+T {8 x 68 kohm, the
+same drop at one unit} 2535 566 0 0 0.2 0.2 {}
 T {8 x 13.7 kohm} 2535 666 0 0 0.2 0.2 {}
 T {8 x 13.7 kohm} 2535 766 0 0 0.2 0.2 {}
 T {8 x 13.7 kohm} 2535 866 0 0 0.2 0.2 {}
@@ -92,10 +82,6 @@ T {stage 2, 1.92 uA} 931.25 1826 0 0 0.2 0.2 {}
 T {unit cascode, L=4
 against impact ionization} 931.25 1986 0 0 0.2 0.2 {}
 T {stage 2, 2 load units} 931.25 2426 0 0 0.2 0.2 {}
-T {stage 2, 1.92 uA} 1231.25 1826 0 0 0.2 0.2 {}
-T {unit cascode, L=4
-against impact ionization} 1231.25 1986 0 0 0.2 0.2 {}
-T {stage 2, 2 load units} 1231.25 2426 0 0 0.2 0.2 {}
 T {Enable, off switches and start-up} 1740 1640 0 0 0.4 0.4 {}
 T {minimum inverter} 1831.25 1826 0 0 0.2 0.2 {}
 T {minimum inverter} 1831.25 2126 0 0 0.2 0.2 {}
@@ -229,26 +215,18 @@ N 2520 160 2630 160 {}
 N 2520 190 2520 240 {}
 N 2820 -80 2820 -30 {}
 N 2820 -30 2820 0 {}
-N 2820 30 2820 80 {}
-N 2820 80 2820 130 {}
 N 2820 160 2930 160 {}
 N 2820 190 2820 240 {}
 N 3120 -80 3120 -30 {}
 N 3120 -30 3120 0 {}
-N 3120 30 3120 80 {}
-N 3120 80 3120 130 {}
 N 3120 160 3230 160 {}
 N 3120 190 3120 240 {}
 N 3420 -80 3420 -30 {}
 N 3420 -30 3420 0 {}
-N 3420 30 3420 80 {}
-N 3420 80 3420 130 {}
 N 3420 160 3530 160 {}
 N 3420 190 3420 240 {}
 N 3720 -80 3720 -30 {}
 N 3720 -30 3720 0 {}
-N 3720 30 3720 80 {}
-N 3720 80 3720 130 {}
 N 3720 160 3830 160 {}
 N 3720 190 3720 240 {}
 N 2520 240 2820 240 {}
@@ -339,8 +317,6 @@ N 920 2400 920 2430 {}
 N 920 2430 920 2520 {}
 N 1220 1720 1220 1770 {}
 N 1220 1770 1220 1800 {}
-N 1220 1830 1220 1880 {}
-N 1220 1880 1220 1930 {}
 N 1220 1960 1330 1960 {}
 N 1220 1990 1220 2040 {}
 N 1220 2040 1220 2370 {}
@@ -467,32 +443,16 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 0 0 0 {name=MNB1 W=8 L=16 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 160 0 0 {name=MNC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MNB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 420 0 0 {name=MNR W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 160 0 0 {name=MNC2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=MNB3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 160 0 0 {name=MNC3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 0 0 0 {name=MNB4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 160 0 0 {name=MNC4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 0 0 0 {name=MNB5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 160 0 0 {name=MNC5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 420 0 0 {name=MNR W=20 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 540 0 0 {name=RN1 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 640 0 0 {name=RN2 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 740 0 0 {name=RN3 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 840 0 0 {name=RN4 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 940 0 0 {name=RN5 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1040 0 0 {name=RN6 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1140 0 0 {name=RN7 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1240 0 0 {name=RN8 L=119.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 540 0 0 {name=RN1 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 640 0 0 {name=RN2 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 740 0 0 {name=RN3 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 840 0 0 {name=RN4 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 940 0 0 {name=RN5 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1040 0 0 {name=RN6 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1140 0 0 {name=RN7 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2520 1240 0 0 {name=RN8 L=596 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1800 0 0 {name=MTB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1960 0 0 {name=MTC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -516,12 +476,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1960 0 0 {name=MSC1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=M2A W=4 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MSB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1960 0 0 {name=MSC2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=M2B W=4 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MEP1 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -609,19 +563,15 @@ C {lab_pin.sym} 2520 80 0 1 {name=l59 lab=REPLICA_MID1}
 C {lab_pin.sym} 2480 0 0 0 {name=l60 lab=PB}
 C {lab_pin.sym} 2480 160 0 0 {name=l61 lab=PC}
 C {lab_pin.sym} 2630 160 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 2820 80 0 1 {name=l63 lab=REPLICA_MID2}
 C {lab_pin.sym} 2780 0 0 0 {name=l64 lab=PB}
 C {lab_pin.sym} 2780 160 0 0 {name=l65 lab=PC}
 C {lab_pin.sym} 2930 160 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 3120 80 0 1 {name=l67 lab=REPLICA_MID3}
 C {lab_pin.sym} 3080 0 0 0 {name=l68 lab=PB}
 C {lab_pin.sym} 3080 160 0 0 {name=l69 lab=PC}
 C {lab_pin.sym} 3230 160 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 3420 80 0 1 {name=l71 lab=REPLICA_MID4}
 C {lab_pin.sym} 3380 0 0 0 {name=l72 lab=PB}
 C {lab_pin.sym} 3380 160 0 0 {name=l73 lab=PC}
 C {lab_pin.sym} 3530 160 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 3720 80 0 1 {name=l75 lab=REPLICA_MID5}
 C {lab_pin.sym} 3680 0 0 0 {name=l76 lab=PB}
 C {lab_pin.sym} 3680 160 0 0 {name=l77 lab=PC}
 C {lab_pin.sym} 3830 160 0 1 {name=l78 lab=VDD}
@@ -665,7 +615,6 @@ C {lab_pin.sym} 920 1880 0 1 {name=l115 lab=STAGE2_MID1}
 C {lab_pin.sym} 880 1800 0 0 {name=l116 lab=PB}
 C {lab_pin.sym} 880 1960 0 0 {name=l117 lab=PC}
 C {lab_pin.sym} 1030 1960 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 1220 1880 0 1 {name=l119 lab=STAGE2_MID2}
 C {lab_pin.sym} 1180 1800 0 0 {name=l120 lab=PB}
 C {lab_pin.sym} 1180 1960 0 0 {name=l121 lab=PC}
 C {lab_pin.sym} 1330 1960 0 1 {name=l122 lab=VDD}
@@ -696,3 +645,20 @@ C {lab_pin.sym} 3820 1880 0 1 {name=l146 lab=PC}
 C {lab_pin.sym} 3930 1980 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 3820 2070 0 1 {name=l148 lab=RB5}
 C {lab_pin.sym} 1740 2200 0 0 {name=l149 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MSB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1770 0 0 {name=l1802 lab=VDD}
+C {lab_pin.sym} 1220 1830 0 0 {name=l1803 lab=STAGE2_MID2}
+C {lab_pin.sym} 1220 1800 0 0 {name=l1804 lab=VDD}
+T {stage 2, 1.92 uA} 1231.25 1826 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1960 0 0 {name=MSC2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1930 0 0 {name=l1806 lab=STAGE2_MID2}
+C {lab_pin.sym} 1220 1990 0 0 {name=l1807 lab=DRIVE}
+C {lab_pin.sym} 1220 1960 0 0 {name=l1808 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=M2B W=4 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 2370 0 0 {name=l1810 lab=DRIVE}
+C {lab_pin.sym} 1220 2430 0 0 {name=l1811 lab=VSS}
+C {lab_pin.sym} 1220 2400 0 0 {name=l1812 lab=VSS}
+T {stage 2, 2 load units} 1231.25 2426 0 0 0.2 0.2 {}

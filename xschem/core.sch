@@ -7,74 +7,58 @@ E {}
 T {nowlan_quad core} -460 -620 0 0 0.6 0.6 {}
 T {Quad, pair 1 on S1 and pair 2 on S2, each device 4 in parallel} -60 -420 0 0 0.4 0.4 {}
 T {1/4 of quad device,
-half X diode W/L} 31.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 31.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 211.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 211.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 391.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 391.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 571.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 571.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 931.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 931.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 1111.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 1111.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 1291.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 1291.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 1471.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 1471.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 1831.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 1831.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 2011.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 2011.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 2191.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 2191.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 2371.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 2371.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 2731.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 2731.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 2911.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 2911.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 3091.25 26 0 0 0.2 0.2 {}
+the X diode W/L} 3091.25 26 0 0 0.2 0.2 {}
 T {1/4 of quad device,
-half X diode W/L} 3271.25 26 0 0 0.2 0.2 {}
-T {as Y diode,
-same density} 751.25 266 0 0 0.2 0.2 {}
-T {as Y diode,
-same density} 2551.25 266 0 0 0.2 0.2 {}
-T {X diode pair, own p-well on SX, each side 8 in parallel} -60 640 0 0 0.4 0.4 {}
-T {1/8 of X diode,
-16,000 um2} 31.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 211.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 391.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 571.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 751.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 931.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 1111.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 1291.25 906 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 31.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 211.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 391.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 571.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 751.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 931.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 1111.25 1206 0 0 0.2 0.2 {}
-T {1/8 of X diode,
-16,000 um2} 1291.25 1206 0 0 0.2 0.2 {}
+the X diode W/L} 3271.25 26 0 0 0.2 0.2 {}
+T {lower pair, half the Y diode:
+I_EE = I_O, same density} 751.25 266 0 0 0.2 0.2 {}
+T {lower pair, half the Y diode:
+I_EE = I_O, same density} 2551.25 266 0 0 0.2 0.2 {}
+T {X diode pair, own p-well on SX, each side 4 in parallel} -60 640 0 0 0.4 0.4 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 31.25 906 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 211.25 906 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 391.25 906 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 571.25 906 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 31.25 1206 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 211.25 1206 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 391.25 1206 0 0 0.2 0.2 {}
+T {1/4 of X diode,
+W/L 2,000 at the quad density} 571.25 1206 0 0 0.2 0.2 {}
 T {Y diode pair, own p-well on SY} 1740 640 0 0 0.4 0.4 {}
 T {half of Y diode,
 8,000 um2 a side} 1831.25 906 0 0 0.2 0.2 {}
@@ -405,14 +389,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 880 0 0 {name=MXA3 W=1000 L=2 nf=10 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 880 0 0 {name=MXA4 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 880 0 0 {name=MXA5 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 880 0 0 {name=MXA6 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 880 0 0 {name=MXA7 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 880 0 0 {name=MXA8 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1180 0 0 {name=MXB1 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1180 0 0 {name=MXB2 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -420,14 +396,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1180 0 0 {name=MXB3 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 1180 0 0 {name=MXB4 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1180 0 0 {name=MXB5 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1180 0 0 {name=MXB6 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1180 0 0 {name=MXB7 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1180 0 0 {name=MXB8 W=1000 L=2 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 880 0 0 {name=MYA W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -463,20 +431,14 @@ C {lab_pin.sym} 1280 1260 0 1 {name=l27 lab=SX}
 C {lab_pin.sym} 1820 760 0 1 {name=l28 lab=AY}
 C {lab_pin.sym} 2120 760 0 1 {name=l29 lab=BY}
 C {lab_pin.sym} 2120 960 0 1 {name=l30 lab=SY}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 240 0 0 {name=ML1B W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 210 0 1 {name=l31 lab=S1}
 C {lab_pin.sym} 920 270 0 1 {name=l32 lab=TAIL}
 C {lab_pin.sym} 880 240 0 0 {name=l33 lab=AY}
 C {lab_pin.sym} 920 240 0 1 {name=l34 lab=TAIL}
-T {as ML1} 931.25 266 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 240 0 0 {name=ML2B W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2720 210 0 1 {name=l35 lab=S2}
 C {lab_pin.sym} 2720 270 0 1 {name=l36 lab=TAIL}
 C {lab_pin.sym} 2680 240 0 0 {name=l37 lab=BY}
 C {lab_pin.sym} 2720 240 0 1 {name=l38 lab=TAIL}
-T {as ML2} 2731.25 266 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 880 0 0 {name=MYA2 W=1000 L=4 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2420 850 0 1 {name=l39 lab=AY}

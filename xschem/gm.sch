@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {nowlan_quad gm} -460 -420 0 0 0.6 0.6 {}
-T {Source I_1, SP side, 6 unit pairs} -60 -160 0 0 0.4 0.4 {}
+T {Source I_1, SP side, 8 unit pairs} -60 -160 0 0 0.4 0.4 {}
 T {unit, 128 um2
 for matching} 31.25 26 0 0 0.2 0.2 {}
 T {unit cascode} 31.25 186 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ ignores VSD} 31.25 426 0 0 0.2 0.2 {}
 T {I_2 sink,
 matches MNR} 31.25 666 0 0 0.2 0.2 {}
 T {loop compensation,
-1.3 pF} 275 672 0 0 0.2 0.2 {}
+0.8 pF} 275 672 0 0 0.2 0.2 {}
 T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 666 0 0 0.2 0.2 {}
 T {n-well of MPFP,
@@ -35,13 +35,13 @@ estimated area} 855 692 0 0 0.2 0.2 {}
 T {Mirror 1:2 to ION} 1440 -160 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 26 0 1 0.2 0.2 {}
-T {cascode diode, L=1:
-MNC* keeps 0.56 V
-at +-FS, ss, -40 C} 1608.75 186 0 1 0.2 0.2 {}
+T {cascode diode, W/L 150, own n-well:
+low VSG, so MNC* keeps
+its drain at +-FS, ss, -40 C} 1608.75 186 0 1 0.2 0.2 {}
 T {matches MPMP} 1931.25 26 0 0 0.2 0.2 {}
 T {matches MPKP} 1931.25 186 0 0 0.2 0.2 {}
 T {copy of MNHP} 1631.25 666 0 0 0.2 0.2 {}
-T {Source I_1, SN side, 6 unit pairs} -60 1040 0 0 0.4 0.4 {}
+T {Source I_1, SN side, 8 unit pairs} -60 1040 0 0 0.4 0.4 {}
 T {unit, 128 um2
 for matching} 31.25 1226 0 0 0.2 0.2 {}
 T {unit cascode} 31.25 1386 0 0 0.2 0.2 {}
@@ -63,7 +63,7 @@ ignores VSD} 31.25 1626 0 0 0.2 0.2 {}
 T {I_2 sink,
 matches MNR} 31.25 1866 0 0 0.2 0.2 {}
 T {loop compensation,
-1.3 pF} 275 1872 0 0 0.2 0.2 {}
+0.8 pF} 275 1872 0 0 0.2 0.2 {}
 T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 1866 0 0 0.2 0.2 {}
 T {n-well of MPFN,
@@ -71,9 +71,9 @@ estimated area} 855 1892 0 0 0.2 0.2 {}
 T {Mirror 1:2 to IOP} 1440 1040 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 1226 0 1 0.2 0.2 {}
-T {cascode diode, L=1:
-MNC* keeps 0.56 V
-at +-FS, ss, -40 C} 1608.75 1386 0 1 0.2 0.2 {}
+T {cascode diode, W/L 150, own n-well:
+low VSG, so MNC* keeps
+its drain at +-FS, ss, -40 C} 1608.75 1386 0 1 0.2 0.2 {}
 T {matches MPMN} 1931.25 1226 0 0 0.2 0.2 {}
 T {matches MPKN} 1931.25 1386 0 0 0.2 0.2 {}
 T {copy of MNHN} 1631.25 1866 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ T {unit, 1.92 uA} 2431.25 26 0 0 0.2 0.2 {}
 T {unit cascode} 2431.25 186 0 0 0.2 0.2 {}
 T {lifts MPC13 drain
 near SP and SN} 2431.25 446 0 0 0.2 0.2 {}
-T {sink diode, 400 um2
+T {sink diode, 800 um2
 for matching} 2431.25 646 0 0 0.2 0.2 {}
 T {R_DEG, 10 R_U} 2740 0 0 0 0.4 0.4 {}
 T {R_U} 2815 226 0 0 0.2 0.2 {}
@@ -387,19 +387,19 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 160 0 0 {name=MPC6 W=4 L=4 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPFP W=40 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 640 0 0 {name=MNSP W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 640 0 0 {name=MNSP W=40 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 640 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 640 0 0 {name=CCP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 640 0 0 {name=MNHP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/diode.sym} 840 640 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 0 0 1 {name=MPMP W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 160 0 1 {name=MPKP W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 160 0 1 {name=MPKP W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=MPOP W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 160 0 0 {name=MPLP W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 160 0 0 {name=MPLP W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 640 0 0 {name=MNCP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,19 +429,19 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1360 0 0 {name=MPC12 W=4 L=4 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MPFN W=40 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1840 0 0 {name=MNSN W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1840 0 0 {name=MNSN W=40 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1840 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1840 0 0 {name=CCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1840 0 0 {name=MNHN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/diode.sym} 840 1840 0 0 {name=DWN model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1200 0 1 {name=MPMN W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1360 0 1 {name=MPKN W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1360 0 1 {name=MPKN W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1200 0 0 {name=MPON W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1360 0 0 {name=MPLN W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1360 0 0 {name=MPLN W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1840 0 0 {name=MNCN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -451,7 +451,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 160 0 0 {name=MPC13 W=4 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 420 0 0 {name=MNL W=8 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 620 0 0 {name=MNR W=20 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 620 0 0 {name=MNR W=40 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2800 200 0 0 {name=RD1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2800 300 0 0 {name=RD2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
@@ -488,8 +488,8 @@ C {lab_pin.sym} 1280 240 0 1 {name=l22 lab=SP}
 C {lab_pin.sym} -20 400 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} 20 560 0 0 {name=l24 lab=DP}
 C {lab_pin.sym} -20 640 0 0 {name=l25 lab=NB}
-C {lab_pin.sym} 1510 160 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 2030 160 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1510 160 0 0 {name=l26 lab=GP}
+C {lab_pin.sym} 2030 160 0 1 {name=l27 lab=OP}
 C {lab_pin.sym} 1620 110 0 0 {name=l28 lab=GP}
 C {lab_pin.sym} 1920 80 0 1 {name=l29 lab=OP}
 C {lab_pin.sym} 1920 260 0 1 {name=l30 lab=ION}
@@ -520,8 +520,8 @@ C {lab_pin.sym} 1280 1440 0 1 {name=l54 lab=SN}
 C {lab_pin.sym} -20 1600 0 0 {name=l55 lab=INN}
 C {lab_pin.sym} 20 1760 0 0 {name=l56 lab=DN}
 C {lab_pin.sym} -20 1840 0 0 {name=l57 lab=NB}
-C {lab_pin.sym} 1510 1360 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 2030 1360 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1510 1360 0 0 {name=l58 lab=GN}
+C {lab_pin.sym} 2030 1360 0 1 {name=l59 lab=ON}
 C {lab_pin.sym} 1620 1310 0 0 {name=l60 lab=GN}
 C {lab_pin.sym} 1920 1280 0 1 {name=l61 lab=ON}
 C {lab_pin.sym} 1920 1460 0 1 {name=l62 lab=IOP}
@@ -563,12 +563,12 @@ C {lab_pin.sym} 2180 30 0 1 {name=l95 lab=OP2}
 C {lab_pin.sym} 2140 0 0 0 {name=l96 lab=GP}
 C {lab_pin.sym} 2180 0 0 1 {name=l97 lab=VDD}
 T {second output, I_O = 2 I_M} 2191.25 26 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 160 0 0 {name=MPLP2 W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 160 0 0 {name=MPLP2 W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2180 130 0 1 {name=l98 lab=OP2}
 C {lab_pin.sym} 2180 190 0 1 {name=l99 lab=ION}
 C {lab_pin.sym} 2140 160 0 0 {name=l100 lab=CP}
-C {lab_pin.sym} 2180 160 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 2180 160 0 1 {name=l101 lab=OP2}
 T {matches MPKP} 2191.25 186 0 0 0.2 0.2 {}
 N 2100 1120 2180 1120 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 1200 0 0 {name=MPON2 W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -577,12 +577,12 @@ C {lab_pin.sym} 2180 1230 0 1 {name=l102 lab=ON2}
 C {lab_pin.sym} 2140 1200 0 0 {name=l103 lab=GN}
 C {lab_pin.sym} 2180 1200 0 1 {name=l104 lab=VDD}
 T {second output, I_O = 2 I_M} 2191.25 1226 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 1360 0 0 {name=MPLN2 W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 1360 0 0 {name=MPLN2 W=150 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2180 1330 0 1 {name=l105 lab=ON2}
 C {lab_pin.sym} 2180 1390 0 1 {name=l106 lab=IOP}
 C {lab_pin.sym} 2140 1360 0 0 {name=l107 lab=CN}
-C {lab_pin.sym} 2180 1360 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 2180 1360 0 1 {name=l108 lab=ON2}
 T {matches MPKN} 2191.25 1386 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 0 {name=l201 lab=EMP}
 C {lab_pin.sym} 1620 0 0 0 {name=l202 lab=VDD}
@@ -660,3 +660,79 @@ C {lab_pin.sym} 3320 -30 0 1 {name=l303 lab=EOP2H}
 C {lab_pin.sym} 3000 1170 0 1 {name=l304 lab=EMNH}
 C {lab_pin.sym} 3160 1170 0 1 {name=l305 lab=EONH}
 C {lab_pin.sym} 3320 1170 0 1 {name=l306 lab=EON2H}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -700 0 0 {name=MPB14 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 -700 0 0 {name=l1001 lab=PB}
+C {lab_pin.sym} 20 -730 0 0 {name=l1002 lab=VDD}
+C {lab_pin.sym} 20 -670 0 0 {name=l1003 lab=MIDP}
+C {lab_pin.sym} 20 -700 0 0 {name=l1004 lab=VDD}
+T {unit} 31.25 -674 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -540 0 0 {name=MPC14 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 -540 0 0 {name=l1005 lab=PC}
+C {lab_pin.sym} 20 -570 0 0 {name=l1006 lab=MIDP}
+C {lab_pin.sym} 20 -510 0 0 {name=l1007 lab=SP}
+C {lab_pin.sym} 20 -540 0 0 {name=l1008 lab=VDD}
+T {cascode} 31.25 -514 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -700 0 0 {name=MPB15 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 -700 0 0 {name=l1009 lab=PB}
+C {lab_pin.sym} 260 -730 0 0 {name=l1010 lab=VDD}
+C {lab_pin.sym} 260 -670 0 0 {name=l1011 lab=MIDP}
+C {lab_pin.sym} 260 -700 0 0 {name=l1012 lab=VDD}
+T {unit} 271.25 -674 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -540 0 0 {name=MPC15 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 -540 0 0 {name=l1013 lab=PC}
+C {lab_pin.sym} 260 -570 0 0 {name=l1014 lab=MIDP}
+C {lab_pin.sym} 260 -510 0 0 {name=l1015 lab=SP}
+C {lab_pin.sym} 260 -540 0 0 {name=l1016 lab=VDD}
+T {cascode} 271.25 -514 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -700 0 0 {name=MPB16 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 460 -700 0 0 {name=l1017 lab=PB}
+C {lab_pin.sym} 500 -730 0 0 {name=l1018 lab=VDD}
+C {lab_pin.sym} 500 -670 0 0 {name=l1019 lab=MIDN}
+C {lab_pin.sym} 500 -700 0 0 {name=l1020 lab=VDD}
+T {unit} 511.25 -674 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -540 0 0 {name=MPC16 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 460 -540 0 0 {name=l1021 lab=PC}
+C {lab_pin.sym} 500 -570 0 0 {name=l1022 lab=MIDN}
+C {lab_pin.sym} 500 -510 0 0 {name=l1023 lab=SN}
+C {lab_pin.sym} 500 -540 0 0 {name=l1024 lab=VDD}
+T {cascode} 511.25 -514 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -700 0 0 {name=MPB17 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 -700 0 0 {name=l1025 lab=PB}
+C {lab_pin.sym} 740 -730 0 0 {name=l1026 lab=VDD}
+C {lab_pin.sym} 740 -670 0 0 {name=l1027 lab=MIDN}
+C {lab_pin.sym} 740 -700 0 0 {name=l1028 lab=VDD}
+T {unit} 751.25 -674 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -540 0 0 {name=MPC17 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 700 -540 0 0 {name=l1029 lab=PC}
+C {lab_pin.sym} 740 -570 0 0 {name=l1030 lab=MIDN}
+C {lab_pin.sym} 740 -510 0 0 {name=l1031 lab=SN}
+C {lab_pin.sym} 740 -540 0 0 {name=l1032 lab=VDD}
+T {cascode} 751.25 -514 0 0 0.2 0.2 {}
+T {Units 7 and 8 of I_1 on SP (MPB14, MPB15) and on SN (MPB16, MPB17)} -60 -800 0 0 0.2 0.2 {}
+T {Cascode n-wells on their sources, estimated area} 3560 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 3600 -300 0 0 {name=DWGP model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 3600 -330 0 0 {name=l1401 lab=GP}
+C {lab_pin.sym} 3600 -270 0 0 {name=l1402 lab=VSS}
+C {sky130_fd_pr/diode.sym} 3760 -300 0 0 {name=DWOP model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 3760 -330 0 0 {name=l1403 lab=OP}
+C {lab_pin.sym} 3760 -270 0 0 {name=l1404 lab=VSS}
+C {sky130_fd_pr/diode.sym} 3920 -300 0 0 {name=DWOP2 model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 3920 -330 0 0 {name=l1405 lab=OP2}
+C {lab_pin.sym} 3920 -270 0 0 {name=l1406 lab=VSS}
+C {sky130_fd_pr/diode.sym} 4080 -300 0 0 {name=DWGN model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 4080 -330 0 0 {name=l1407 lab=GN}
+C {lab_pin.sym} 4080 -270 0 0 {name=l1408 lab=VSS}
+C {sky130_fd_pr/diode.sym} 4240 -300 0 0 {name=DWON model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 4240 -330 0 0 {name=l1409 lab=ON}
+C {lab_pin.sym} 4240 -270 0 0 {name=l1410 lab=VSS}
+C {sky130_fd_pr/diode.sym} 4400 -300 0 0 {name=DWON2 model=model__parasitic__diode_ps2dn area=800 perim=320 spiceprefix=X}
+C {lab_pin.sym} 4400 -330 0 0 {name=l1411 lab=ON2}
+C {lab_pin.sym} 4400 -270 0 0 {name=l1412 lab=VSS}

@@ -5,34 +5,22 @@ V {}
 S {}
 E {}
 T {nowlan_quad levels} -460 -420 0 0 0.6 0.6 {}
-T {Tail sink, 5 units into 1:2 mirror} -60 -160 0 0 0.4 0.4 {}
+T {Tail sink, 2 units into 1:3.5 mirrors} -60 -160 0 0 0.4 0.4 {}
 T {unit source,
 1.92 uA} 31.25 26 0 0 0.2 0.2 {}
 T {unit cascode} 31.25 186 0 0 0.2 0.2 {}
-T {unit source,
-1.92 uA} 271.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 271.25 186 0 0 0.2 0.2 {}
-T {unit source,
-1.92 uA} 511.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 511.25 186 0 0 0.2 0.2 {}
-T {unit source,
-1.92 uA} 751.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 751.25 186 0 0 0.2 0.2 {}
-T {unit source,
-1.92 uA} 991.25 26 0 0 0.2 0.2 {}
-T {unit cascode} 991.25 186 0 0 0.2 0.2 {}
 T {long L,
 moderate inversion} 8.75 546 0 1 0.2 0.2 {}
-T {as MND,
+T {3.5 MND,
 half of I_EE} 331.25 546 0 0 0.2 0.2 {}
-T {as MND,
+T {3.5 MND,
 half of I_EE} 591.25 546 0 0 0.2 0.2 {}
 T {Precharge timer, C_T discharged by a copy of the tail reference} 1440 -160 0 0 0.4 0.4 {}
 T {resets C_T
 while EN is low} 1531.25 66 0 0 0.2 0.2 {}
 T {C_T to VDD, follows
 the supply ramp, 2 pF} 1755 132 0 0 0.2 0.2 {}
-T {one finger of MND,
+T {half of MND,
 about 1.9 uA} 1531.25 546 0 0 0.2 0.2 {}
 T {long L against
 crowbar current} 2071.25 66 0 0 0.2 0.2 {}
@@ -45,9 +33,9 @@ T {shorts the X diodes} 2931.25 306 0 0 0.2 0.2 {}
 T {shorts the Y diodes} 3251.25 306 0 0 0.2 0.2 {}
 T {Source levels} 3640 -160 0 0 0.4 0.4 {}
 T {R_SX, 0.65 V
-at 38.4 uA} 3715 466 0 0 0.2 0.2 {}
+at 19.2 uA} 3715 466 0 0 0.2 0.2 {}
 T {R_SY, 0.35 V
-at 38.4 uA} 3975 466 0 0 0.2 0.2 {}
+at 53.8 uA} 3975 466 0 0 0.2 0.2 {}
 T {The diode pairs are shorted until C_T falls to the inverter threshold. The discharge starts only
 when the tail sink is on, so both gates charge on 2 I_U and start from x = y = 0.} 1440 720 0 0 0.25 0.25 {}
 N -60 -80 20 -80 {}
@@ -191,27 +179,11 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPBT1 W=8 L=16 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 160 0 0 {name=MPCT1 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MPBT2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 520 0 1 {name=MND W=100 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 160 0 0 {name=MPCT2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 520 0 0 {name=MNS1 W=350 L=10 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 0 0 0 {name=MPBT3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 160 0 0 {name=MPCT3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MPBT4 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 160 0 0 {name=MPCT4 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 0 0 0 {name=MPBT5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 160 0 0 {name=MPCT5 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 520 0 1 {name=MND W=250 L=10 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 520 0 0 {name=MNS1 W=250 L=10 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 520 0 0 {name=MNS2 W=250 L=10 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 520 0 0 {name=MNS2 W=350 L=10 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 40 0 0 {name=MTR W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -230,8 +202,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 280 0 0 {name=MSX W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3220 280 0 0 {name=MSY W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3700 440 0 0 {name=RSX L=147 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3960 440 0 0 {name=RSY L=79 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3700 440 0 0 {name=RSX L=294 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3960 440 0 0 {name=RSY L=56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -60 -80 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -60 640 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PB}
@@ -277,7 +249,6 @@ T {I_B flows through both quad pairs and cancels at the cross-coupled drains.
 It keeps the weak quad source fast at Y = +-FS.} 4340 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4400 0 0 0 {name=MPBB1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 4420 -30 4420 -80 {}
 C {lab_pin.sym} 4420 30 0 1 {name=l37 lab=BM}
 C {lab_pin.sym} 4380 0 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 4420 0 0 1 {name=l39 lab=VDD}
@@ -289,61 +260,46 @@ C {lab_pin.sym} 4420 190 0 1 {name=l41 lab=BR}
 C {lab_pin.sym} 4380 160 0 0 {name=l42 lab=PC}
 C {lab_pin.sym} 4420 160 0 1 {name=l43 lab=VDD}
 T {unit cascode} 4431.25 186 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4640 0 0 0 {name=MPBB2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 4660 -30 4660 -80 {}
 C {lab_pin.sym} 4660 30 0 1 {name=l44 lab=BM}
 C {lab_pin.sym} 4620 0 0 0 {name=l45 lab=PB}
 C {lab_pin.sym} 4660 0 0 1 {name=l46 lab=VDD}
-T {unit} 4671.25 26 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4640 160 0 0 {name=MPCB2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4660 130 0 1 {name=l47 lab=BM}
 C {lab_pin.sym} 4660 190 0 1 {name=l48 lab=BR}
 C {lab_pin.sym} 4620 160 0 0 {name=l49 lab=PC}
 C {lab_pin.sym} 4660 160 0 1 {name=l50 lab=VDD}
-T {cascode} 4671.25 186 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4880 0 0 0 {name=MPBB3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 4900 -30 4900 -80 {}
 C {lab_pin.sym} 4900 30 0 1 {name=l51 lab=BM}
 C {lab_pin.sym} 4860 0 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 4900 0 0 1 {name=l53 lab=VDD}
-T {unit} 4911.25 26 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4880 160 0 0 {name=MPCB3 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4900 130 0 1 {name=l54 lab=BM}
 C {lab_pin.sym} 4900 190 0 1 {name=l55 lab=BR}
 C {lab_pin.sym} 4860 160 0 0 {name=l56 lab=PC}
 C {lab_pin.sym} 4900 160 0 1 {name=l57 lab=VDD}
-T {cascode} 4911.25 186 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5120 300 0 0 {name=MBD W=150 L=10 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5120 300 0 0 {name=MBD W=50 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 5140 270 0 1 {name=l58 lab=BR}
 C {lab_pin.sym} 5140 330 0 1 {name=l59 lab=BD}
 C {lab_pin.sym} 5100 300 0 0 {name=l60 lab=BR}
 C {lab_pin.sym} 5140 300 0 1 {name=l61 lab=VSS}
-T {I_B reference, 5.76 uA} 5151.25 326 0 0 0.2 0.2 {}
+T {I_B reference, one unit} 5151.25 326 0 0 0.2 0.2 {}
 N 5140 330 5140 340 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 5140 370 0 0 {name=RBD1 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 5140 370 0 0 {name=RBD1 L=327 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5120 370 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 5140 430 0 0 {name=RBD2 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 5140 430 0 0 {name=RBD2 L=327 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5120 430 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 5140 490 0 0 {name=RBD3 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 5140 490 0 0 {name=RBD3 L=327 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5120 490 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 5140 550 0 0 {name=RBD4 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 5140 550 0 0 {name=RBD4 L=327 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5120 550 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 5140 340 0 1 {name=l66 lab=BD}
-N 5140 580 5140 640 {}
 T {degeneration,
-4 R_U, 0.28 V} 5170 420 0 0 0.2 0.2 {}
+12 R_U, 0.28 V} 5170 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5400 300 0 0 {name=MBS1 W=150 L=10 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 5420 270 0 1 {name=l67 lab=S1}
 C {lab_pin.sym} 5420 330 0 1 {name=l68 lab=BS1}
 C {lab_pin.sym} 5380 300 0 0 {name=l69 lab=BR}
 C {lab_pin.sym} 5420 300 0 1 {name=l70 lab=VSS}
-T {I_B sink, matches MBD} 5431.25 326 0 0 0.2 0.2 {}
+T {I_B sink, 3 MBD, 5.76 uA} 5431.25 326 0 0 0.2 0.2 {}
 N 5420 330 5420 340 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 5420 370 0 0 {name=RBS11 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 370 0 0 {name=l71 lab=VSS}
@@ -354,7 +310,6 @@ C {lab_pin.sym} 5400 490 0 0 {name=l73 lab=VSS}
 C {sky130_fd_pr/res_high_po_2p85.sym} 5420 550 0 0 {name=RBS14 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 550 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 5420 340 0 1 {name=l75 lab=BS1}
-N 5420 580 5420 640 {}
 T {degeneration,
 4 R_U, 0.28 V} 5450 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5680 300 0 0 {name=MBS2 W=150 L=10 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -363,7 +318,7 @@ C {lab_pin.sym} 5700 270 0 1 {name=l76 lab=S2}
 C {lab_pin.sym} 5700 330 0 1 {name=l77 lab=BS2}
 C {lab_pin.sym} 5660 300 0 0 {name=l78 lab=BR}
 C {lab_pin.sym} 5700 300 0 1 {name=l79 lab=VSS}
-T {I_B sink, matches MBD} 5711.25 326 0 0 0.2 0.2 {}
+T {I_B sink, 3 MBD, 5.76 uA} 5711.25 326 0 0 0.2 0.2 {}
 N 5700 330 5700 340 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 5700 370 0 0 {name=RBS21 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5680 370 0 0 {name=l80 lab=VSS}
@@ -374,7 +329,6 @@ C {lab_pin.sym} 5680 490 0 0 {name=l82 lab=VSS}
 C {sky130_fd_pr/res_high_po_2p85.sym} 5700 550 0 0 {name=RBS24 L=109 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 5680 550 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 5700 340 0 1 {name=l84 lab=BS2}
-N 5700 580 5700 640 {}
 T {degeneration,
 4 R_U, 0.28 V} 5730 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5140 400 0 1 {name=l85 lab=BD_1}
@@ -386,3 +340,22 @@ C {lab_pin.sym} 5420 520 0 1 {name=l90 lab=BS1_3}
 C {lab_pin.sym} 5700 400 0 1 {name=l91 lab=BS2_1}
 C {lab_pin.sym} 5700 460 0 1 {name=l92 lab=BS2_2}
 C {lab_pin.sym} 5700 520 0 1 {name=l93 lab=BS2_3}
+C {lab_pin.sym} 4420.0 -30.0 0 0 {name=l1201 lab=VDD}
+C {lab_pin.sym} 5140.0 580.0 0 0 {name=l1202 lab=VSS}
+C {lab_pin.sym} 5420.0 580.0 0 0 {name=l1203 lab=VSS}
+C {lab_pin.sym} 5700.0 580.0 0 0 {name=l1204 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -400 0 0 {name=MPBT2 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 -400 0 0 {name=l1701 lab=PB}
+C {lab_pin.sym} 260 -430 0 0 {name=l1702 lab=VDD}
+C {lab_pin.sym} 260 -370 0 0 {name=l1703 lab=TM}
+C {lab_pin.sym} 260 -400 0 0 {name=l1704 lab=VDD}
+T {unit source, 1.92 uA} 271.25 -374 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -240 0 0 {name=MPCT2 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 -240 0 0 {name=l1705 lab=PC}
+C {lab_pin.sym} 260 -270 0 0 {name=l1706 lab=TM}
+C {lab_pin.sym} 260 -210 0 0 {name=l1707 lab=TG}
+C {lab_pin.sym} 260 -240 0 0 {name=l1708 lab=VDD}
+T {unit cascode: two units
+charge TG at start-up} 271.25 -214 0 0 0.2 0.2 {}

@@ -3,28 +3,33 @@
 vdd vdd 0 {vdd}
 .param iu=9.6u
 
-* drive x = y = v(s) on both diode pairs, 2 I_U a diode at zero
+* drive x = y = v(s) on both diode pairs, at the diode currents of the multiplier
 vs s 0 0
 
-* X diodes into the quad, lower pair off, quad sources fed I_EE + I_B and I_B
-bax vdd ax i='2*iu*(1+v(s))'
-bbx vdd bx i='2*iu*(1-v(s))'
-vsx sx 0 0.644
-is1 s1 0 {2.6*iu}
-is2 s2 0 {0.6*iu}
-vdp dp 0 1.03
-vdn dn 0 1.03
+* X diodes into the quad, lower pair off, quad sources fed the lower pair's currents at Y = +FS plus I_B
+bax vdd ax i='iu*(1+v(s))'
+bbx vdd bx i='iu*(1-v(s))'
+vsx sx 0 0.642
+is1 s1 0 {2.83*iu}
+is2 s2 0 {1.17*iu}
+vdp dp 0 1.00
+vdn dn 0 1.00
 xcorex vdd ax bx sx 0 0 0 0 dp dn s1 s2 core
 
-* Y diodes into the lower pair, quad off, lower drains held at the quad source level
-bay vdd ay i='2*iu*(1+v(s))'
-bby vdd by i='2*iu*(1-v(s))'
-vsy sy 0 0.349
-itail tail 0 {2*iu}
-vl1 l1 0 0.657
-vl2 l2 0 0.657
-vlq lq 0 0.657
-xcorey vdd 0 0 0 ay by sy tail lq lq l1 l2 core
+* Y diodes into the lower pair. The quad, its X diodes driven to x = 0.999, carries the S1 drain to
+* vl1 and the S2 drain to vl2, so each lower drain sits at its quad source level as in the multiplier.
+bay vdd ay i='2.8*iu*(1+v(s))'
+bby vdd by i='2.8*iu*(1-v(s))'
+vsy sy 0 0.350
+itail tail 0 {2.8*iu}
+bqa vdd qa i='1.999*iu'
+bqb vdd qb i='0.001*iu'
+vsq sq 0 0.642
+ib1 l1 0 {0.6*iu}
+ib2 l2 0 {0.6*iu}
+vl1 lq1 0 1.00
+vl2 lq2 0 1.00
+xcorey vdd qa qb sq ay by sy tail lq1 lq2 l1 l2 core
 
 .control
 set num_threads=1

@@ -16,11 +16,11 @@ rp inp_s inp 10k
 rn inn_s inn 10k
 
 * outputs held at the diode levels of the core at zero input, tt
-vax ax 0 1.25
-vbx bx 0 1.25
-vay ay 0 1.06
-vby by 0 1.06
-xgmx vdd 0 pb pc inp inn ax bx gm
+vax ax 0 1.24
+vbx bx 0 1.24
+vay ay 0 1.14
+vby by 0 1.14
+xgmx vdd 0 pb pc inp inn ax bx gmx
 xgmy vdd 0 pb pc inp inn ay by gm
 
 .control

@@ -7,15 +7,15 @@ ren vdd en 10k
 xbias vdd 0 vref en pb pc nc bias
 
 * nodes held at their levels at zero input, tt
-vtail tail 0 0.386
-vs1 s1 0 0.657
-vs2 s2 0 0.657
-vsx sx 0 0.644
-vsy sy 0 0.349
-vax ax 0 1.25
-vbx bx 0 1.25
-vay ay 0 1.06
-vby by 0 1.06
+vtail tail 0 0.350
+vs1 s1 0 0.641
+vs2 s2 0 0.641
+vsx sx 0 0.642
+vsy sy 0 0.350
+vax ax 0 1.24
+vbx bx 0 1.24
+vay ay 0 1.14
+vby by 0 1.14
 xlevels vdd 0 pb pc sx sy tail en ax bx ay by s1 s2 levels
 
 .control

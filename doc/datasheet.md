@@ -10,7 +10,7 @@ reference.
 Each figure below names its source. Extracted means the drawn core (`layout/core.tcl`, extracted by
 Magic) with the other four cells from their schematics, and every bench of the whole multiplier
 simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
-at the same corner. The runs are `signoff run signoff/nowlan_quad.toml` and
+at the same corner. The runs are `signoff run signoff/nowlan_quad.toml` (ending in SIGNOFF PASS) and
 `signoff run signoff/core.toml` of 2026-12-25, and `make mc200` of 2026-12-25.
 
 ## Pins
@@ -41,31 +41,33 @@ one corner. The corners are listed in the README.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -2.44% | -2.63% (ss_cold) | +-4% | extracted |
-| Nonlinearity | X swept at Y = +-FS | 0.14% of FS | 0.23% of FS (ff_cold) | 1% of FS | extracted |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | -2.63% of FS (tt) | +-3% of FS | extracted |
-| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | -2.24% of FS | -2.61% of FS (ss_cold) | +-3% of FS | extracted |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.33% of FS (ss_cold) | 0.5% of FS | extracted |
-| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 387 kHz (ss_hot) | 300 kHz | extracted |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 313 kHz (ss_hot) | 300 kHz | extracted |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 133 kHz (ss_hot) | 300 kHz | extracted |
-| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 2.49% of FS | 2.74% of FS (ss_cold) | 5% of FS (3% at tt) | extracted |
-| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.025% of FS rms | 0.027% of FS rms (ss_hot) | 0.1% (stretch) | extracted |
-| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 12.8 us | 16.5 us (ss_cold) | 20 us | extracted |
-| Supply current | inputs at zero | 277 uA | | 300 uA (tt) | extracted |
-| Supply current, EN low | | 0.010 uA | | | extracted |
-| Bias OTA phase margin | | 83.7 deg | 79.7 deg (ss_hot) | 55 deg | extracted |
-| Follower loop phase margin | inputs at -FS, 0, +FS | 65.2 deg | 63.3 deg (ff_cold) | 55 deg | extracted |
-| Smallest quad VDS | over the dc sweeps | 0.31 V | 0.28 V (ss_hot) | | extracted |
-| Output range | X = Y = +-FS | +-0.976 V | | | extracted |
-| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.080% | 0.099% (ss_cold) | | model |
-| Reference THD, Y = +FS/2 | the same | 0.080% | 0.099% (ss_cold) | | model |
-| Reference THD, Y = +FS/10 | the same | 0.082% | 0.102% (ss_cold) | | model |
-| Model against transistors | DC transfer at Y = +FS | 0.25% of FS | 0.25% of FS (tt) | 0.5% of FS | model and extracted |
-| Core area | drawn core | 217.8 x 655.0 um, 0.143 mm2 | | | drawn layout (`signoff run signoff/core.toml`) |
+| Gain error | best-fit slope, five Y values | -1.55% | -2.15% (ss_hot) | +-4% | extracted |
+| Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.92% | -2.47% (ss_hot) | +-4% | extracted |
+| Gain at Y = +-FS/2, +-FS | the same | -1.89%, -1.79% | -2.42%, -2.26% (ss_hot) | +-4% | extracted |
+| Y nonlinearity | worst deviation from the best-fit line over Y | 0.047% of FS | 0.081% of FS (ss_hot) | 1% of FS | extracted |
+| Nonlinearity | X swept at Y = +-FS | 0.27% of FS | 0.37% of FS (ff_cold) | 1% of FS | extracted |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.41% of FS (tt) | +-3% of FS | extracted |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.43% of FS | -2.88% of FS (ss_cold) | +-3% of FS | extracted |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.21% of FS (ss_cold) | 0.5% of FS | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 465 kHz (ss_hot) | 300 kHz | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 428 kHz (ss_hot) | 300 kHz | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 316 kHz (ss_hot) | 300 kHz | extracted |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.60% of FS (ss_hot) | 5% of FS (3% at tt) | extracted |
+| Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.029% of FS rms | 0.031% of FS rms (ss_hot) | 0.1% (stretch) | extracted |
+| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 15.4 us | 18.9 us (ss_hot) | 20 us | extracted |
+| Supply current | inputs at zero | 282.0 uA | | 300 uA (tt) | extracted |
+| Supply current, EN low | | 0.014 uA | | | extracted |
+| Bias OTA phase margin | | 83.4 deg | 79.4 deg (ss_hot) | 55 deg | extracted |
+| Follower loop phase margin | inputs at -FS, 0, +FS | 60.8 deg | 57.6 deg (ss_cold) | 55 deg | extracted |
+| Smallest quad VDS | over the dc sweeps | 0.31 V | 0.29 V (ss_hot) | | extracted |
+| Smallest quad drain cascode VDS | over the dc sweeps | 1.72 V | 1.09 V (ss_cold) | | extracted |
+| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.145% | 0.168% (ss_cold) | | model |
+| Reference THD, Y = +FS/2 | the same | 0.145% | 0.169% (ss_cold) | | model |
+| Reference THD, Y = +FS/10 | the same | 0.148% | 0.172% (ss_cold) | | model |
+| Model against transistors | DC transfer at Y = +FS | 0.050% of FS | 0.21% of FS (ss_hot) | 0.5% of FS | model and extracted |
+| Core area | drawn core | 217.8 x 550.2 um, 0.120 mm2 | | | drawn layout (`signoff run signoff/core.toml`) |
 
-The bandwidth at Y = +-FS misses its limit in this release. Its status and reasons are kept in
-`signoff/pending`.
+Every row of the specification is met in this release.
 
 ## Line-cycle behaviour
 
@@ -74,15 +76,15 @@ unfolds the reference by the sign of the line voltage and takes harmonics 2 to 4
 the fundamental, so an ideal rectified sine gives zero. The output noise of the .noise run is added
 as a seeded sequence, and it lies far below the distortion. Y is constant over the cycle, so at
 every Y the THD is set by the X path. Its main term is the X diodes' slope factor against the
-quad's, which the model bench finds 0.55% above the quad's at tt and 0.12% above it at ss_hot, the
+quad's, which the model bench finds 1.0% above the quad's at tt and 0.53% above it at ss_hot, the
 corner of the lowest THD (same run).
 
 | Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 |
 |---|---|---|---|---|
-| tt | 0.25 | 0.080% | 0.080% | 0.082% |
-| ss_hot | 0.13 | 0.018% | 0.018% | 0.023% |
-| ss_cold | 0.074 | 0.099% | 0.099% | 0.102% |
-| ff_cold | 0.17 | 0.097% | 0.097% | 0.099% |
+| tt | 0.050 | 0.145% | 0.145% | 0.148% |
+| ss_hot | 0.21 | 0.077% | 0.078% | 0.081% |
+| ss_cold | 0.15 | 0.168% | 0.169% | 0.172% |
+| ff_cold | 0.18 | 0.166% | 0.167% | 0.169% |
 
 You can run the model on the parameters of any corner of a sign-off run:
 
@@ -98,8 +100,7 @@ The DC family at tt: X swept from -1 to +1 V at five values of Y (extracted).
 
 The small-signal response from Y at Vx = +1 V at every Y of the ac testbench, normalised to its
 low-frequency gain (extracted, ss_hot). A negative Y gives the same curve as the positive one.
-At Vy = +-1 V the weak quad source node, the weak Y diode and the Y follower's drain set the -3 dB
-point near 133 kHz.
+At Vy = +-1 V the weak quad source node and R_L with its 2 pF set the -3 dB point near 316 kHz.
 
 ![Feedthrough over 200 samples](plots/mismatch_feedthrough.png)
 

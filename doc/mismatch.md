@@ -8,12 +8,12 @@ samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh
 
 `signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200` printed:
 
-    mc tt mismatch: feedthrough_pct=-1.5719..1.3215(sigma 0.74)
-    row feedthrough, met on the schematic: -2.235102 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.2351 to 2.2051
+    mc tt mismatch: feedthrough_pct=-1.6228..1.8174(sigma 0.809)
+    row feedthrough, met on the schematic: 2.433038 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.4187 to 2.433
 
 ## ss_cold
 
 `signoff sim signoff/nowlan_quad.toml mc --corner ss_cold --samples 200` printed:
 
-    mc ss_cold mismatch: feedthrough_pct=-1.8837..1.5479(sigma 0.866)
-    row feedthrough, met on the schematic: -2.61397 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.614 to 2.584
+    mc ss_cold mismatch: feedthrough_pct=-1.9378..2.1029(sigma 0.96)
+    row feedthrough, met on the schematic: -2.881412 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.8814 to 2.8806

@@ -22,4 +22,10 @@ MKP*, MKN* at twice the width (W = 200 um, nf = 8):
 The try gives the cascode back its headroom but spends half of the feedthrough margin, the row
 with the least margin, through the less degenerated fold mirrors. It is not kept. The way out
 that costs no offset is a cascode bias for MKP* and MKN* from a separate branch instead of the
-stacked diode, which the out cell does not have yet.
+stacked diode.
+
+Fix: the fold cascodes now take their gate from PK, a branch of their own in the out cell (one
+unit through four RMP lengths and two PMOS diodes at a tenth of the fold's density), and each fold
+mirror device takes its gate from the fold input. MCP keeps 1.09 V at ss_cold with X = Y = +FS,
+and the gain error at ss_cold is -1.39% (`signoff run signoff/nowlan_quad.toml` of 2026-12-25,
+extracted core, after the supply allocation of `doc/design.md`).
