@@ -72,7 +72,7 @@ against the whole multiplier.
 | x_slope_match (project row) | within +-3% | +1.17% | ss_cold | model bench, extracted core | met |
 | y_slope_match (project row) | within +-3% | -1.31% | ss_hot | model bench, extracted core | met |
 | y_gain (project row) | within +-4% | -2.47% | ss_hot, Y = +-FS/10 | ysweep, extracted core | met |
-| y_nonlinearity (project row) | below 1% of FS | 0.081% | ss_hot | ysweep, extracted core | met |
+| y_nonlinearity (project row) | below 1% of FS | 0.075% | ss_hot | ysweep, extracted core | met |
 | reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.168%, 0.169%, 0.172% | ss_cold | model | |
 
 At ss_hot the bandwidth is 465 kHz at Y = 0, 428 kHz at Y = +-FS/2 and 316 kHz at Y = +-FS (same
@@ -129,11 +129,10 @@ package, which has its own tests in `tests/`. The model bench runs the block dec
 `parameters.toml` in its run folder and compares the model with the whole multiplier.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
-and the kit, and calls `make test`. The last whole CI runs, on clean clones with an empty HOME,
-took about 15 minutes on 8 cores: `make test` 844 s with the locked limits beside the clone, where
-the lock comparison passed in both configurations, and 871 s with nothing beside it, where it was
-not applicable. Nearly all of it is the two sign-off runs, and the three planted faults of
-nowlan_quad take about 6 minutes of it.
+and the kit, runs `make sim` on the clean checkout and then calls `make test`. The last whole CI
+run, on a clean clone with an empty HOME and the locked limits beside it (2026-12-25), took 14.5
+minutes on 8 cores: `make sim` 79 s and `make test` 790 s, with SIGNOFF PASS on both
+configurations. Nearly all of it is the two sign-off runs.
 
 ## Documents
 

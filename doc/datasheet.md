@@ -44,7 +44,7 @@ one corner. The corners are listed in the README.
 | Gain error | best-fit slope, five Y values | -1.55% | -2.15% (ss_hot) | +-4% | extracted |
 | Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.92% | -2.47% (ss_hot) | +-4% | extracted |
 | Gain at Y = +-FS/2, +-FS | the same | -1.89%, -1.79% | -2.42%, -2.26% (ss_hot) | +-4% | extracted |
-| Y nonlinearity | worst deviation from the best-fit line over Y | 0.047% of FS | 0.081% of FS (ss_hot) | 1% of FS | extracted |
+| Y nonlinearity | worst deviation from the best-fit line over Y | 0.044% of FS | 0.075% of FS (ss_hot) | 1% of FS | extracted |
 | Nonlinearity | X swept at Y = +-FS | 0.27% of FS | 0.37% of FS (ff_cold) | 1% of FS | extracted |
 | Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.41% of FS (tt) | +-3% of FS | extracted |
 | Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.43% of FS | -2.88% of FS (ss_cold) | +-3% of FS | extracted |

@@ -232,10 +232,10 @@ dc deck at X = +FS, extracted core):
 | tt, before | -3.80% | -3.49% | -2.36% | 0.61% of FS |
 | ss_hot, before | -3.78% | -3.40% | -2.11% | 0.68% of FS |
 | ss_cold, before | -3.85% | -3.58% | -2.62% | 0.51% of FS |
-| tt, after | -1.92% | -1.89% | -1.79% | 0.047% of FS |
-| ss_hot, after | -2.47% | -2.42% | -2.26% | 0.081% of FS |
-| ss_cold, after | -1.76% | -1.74% | -1.68% | 0.029% of FS |
-| ff_cold, after | -1.71% | -1.69% | -1.64% | 0.024% of FS |
+| tt, after | -1.92% | -1.89% | -1.79% | 0.044% of FS |
+| ss_hot, after | -2.47% | -2.42% | -2.26% | 0.075% of FS |
+| ss_cold, after | -1.76% | -1.74% | -1.68% | 0.026% of FS |
+| ff_cold, after | -1.71% | -1.69% | -1.64% | 0.022% of FS |
 
 The after rows are the worst over the three X sweeps (`signoff run signoff/nowlan_quad.toml` of
 2026-12-25, bench ysweep, extracted core). The gain at Y = +-FS/10 keeps at least 1.5% of margin to
