@@ -31,13 +31,13 @@ EPC pc 0 vol='v(pb)-0.81'
 * NC puts DP and DN near 1.05 V at zero input
 VNC nc 0 {vnc}
 
-* gm stand-ins, 1 V on ix or iy is 2 uA, I_O = 2 I_U
+* gm stand-ins at the diode currents: X at I_U with 1 uA a volt of ix, Y at 2.8 I_U with 2 uA a volt of iy
 VIX ix 0 0
 VIY iy 0 0 ac 1
-BAX vdd ax I=2*iu+v(ix)*2e-6
-BBX vdd bx I=2*iu-v(ix)*2e-6
-BAY vdd ay I=2*iu+v(iy)*2e-6
-BBY vdd by I=2*iu-v(iy)*2e-6
+BAX vdd ax I=iu+v(ix)*1e-6
+BBX vdd bx I=iu-v(ix)*1e-6
+BAY vdd ay I=2.8*iu+v(iy)*2e-6
+BBY vdd by I=2.8*iu-v(iy)*2e-6
 
 * cells under test
 XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
@@ -64,11 +64,11 @@ echo "core_tb: operating point at zero input"
 op
 let ru = -1/i(vru)
 let rload = 6*ru
-let iee = 2*iu
+let iee = 2.8*iu
 let ilevels = i(vlevels)
 let iout = i(vout)
 print ru rload v(sx) v(sy) v(tail) v(dp) v(xout.fp) v(outp) v(outn)
-echo "tail sink error against 2*I_U (%), quad drain currents (uA):"
+echo "tail sink error against 2.8*I_U (%), quad drain currents (uA):"
 print (i(vtail)/iee - 1)*100 i(vdp)*1e6 i(vdn)*1e6
 echo "supply current, levels and out (uA):"
 print ilevels*1e6 iout*1e6 (ilevels+iout)*1e6
@@ -89,7 +89,7 @@ foreach iy -8 -4 0 4 8
   alter viy dc=$iy
   dc vix -8 8 0.5
   let x = v(ix)*1e-6/iu
-  let y = $iy*1e-6/iu
+  let y = $iy*2e-6/(2.8*iu)
   let diff = v(outp) - v(outn)
   let ideal = $rloadvalue*$ieevalue*x*y
   let quad = v(dp) - v(s1)

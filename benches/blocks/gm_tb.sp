@@ -28,7 +28,7 @@ en inns 0 vol='1.5-v(vd)/2'
 rp inps inp 10k
 rn inns inn 10k
 
-* core stand-in loads, eight diodes per side
+* diode loads, eight units of L = 2 um a side: four times the Y diode pair's W/L
 vmp iop lp 0
 vmn ion ln 0
 vsrc src 0 0.65
@@ -83,8 +83,8 @@ echo "gm_tb: dc sweep of Vin from -1 to +1 V"
 dc vd -1 1 0.01
 let ig = i(vmp) - i(vmn)
 let rdeg = 1/i(vrb)[0]
-let err = ig*rdeg/(2*v(vd)) - 1
-let sumerr = (i(vmp) + i(vmn))/(2*9.6u) - 1
+let err = ig*rdeg/(4*v(vd)) - 1
+let sumerr = (i(vmp) + i(vmn))/(2*26.88u) - 1
 meas dc gm_err_m1 find err at=-1
 meas dc gm_err_m05 find err at=-0.5
 meas dc gm_err_p05 find err at=0.5

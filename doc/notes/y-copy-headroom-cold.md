@@ -8,4 +8,5 @@ and the gain at Y = +-FS was -3.3% against -2.3% at small Y, with 0.44% of FS of
 
 Fix: the Y cascodes MPK* and MPL* at W = 150 um (nf = 2), three times their width, so their VSG
 falls and the copy drain rises. The gain at Y = +-FS at ss_cold came to -2.7% and the Y
-nonlinearity to 0.24% of FS on the same netlist.
+nonlinearity to 0.24% of FS on the same netlist. The cascodes' n-wells on VDD still cost the
+copies their headroom at 4.5 V, which showed as supply shift (`doc/notes/supply-shift-cascode-body.md`).
