@@ -8,6 +8,8 @@ vyd yd 0 0
 
 .control
 set num_threads=1
+* KLU solves the extracted core's large matrix about a fifth faster; these decks run no .noise
+option klu
 save xh.xp xh.xn xh.yp xh.yn xh.vref outp outn xh.xdut.dp xh.xdut.dn xh.xdut.s1 xh.xdut.s2
 + xh.xdut.xout.fp xh.xdut.xout.fn
 

@@ -8,6 +8,8 @@ vyd yd 0 0
 
 .control
 set num_threads=1
+* KLU solves the extracted core's large matrix about a fifth faster; these decks run no .noise
+option klu
 save outp outn
 
 * sweep the supply at fixed inputs
