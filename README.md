@@ -130,9 +130,10 @@ package, which has its own tests in `tests/`. The model bench runs the block dec
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, runs `make sim` on the clean checkout and then calls `make test`. The last whole CI
-run, on a clean clone with an empty HOME and the locked limits beside it (2026-12-25), took 14.5
-minutes on 8 cores: `make sim` 79 s and `make test` 790 s, with SIGNOFF PASS on both
-configurations. Nearly all of it is the two sign-off runs.
+run, on a clean clone with an empty HOME and the locked limits beside it (2026-12-25), took 13.6
+minutes on 8 cores: `make sim` 96 s and `make test` 718 s, with SIGNOFF PASS on both
+configurations. Nearly all of it is the two sign-off runs. The dc, ysweep and psr decks solve with
+KLU, which shortens the longest runs by about a fifth.
 
 ## Documents
 
