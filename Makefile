@@ -1,6 +1,6 @@
 # nowlan_quad build and test
 
-CELLS := bias gmx gm core levels out
+CELLS := bias zconv gmx gm core levels out
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)

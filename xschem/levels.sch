@@ -359,3 +359,54 @@ C {lab_pin.sym} 260 -210 0 0 {name=l1707 lab=TG}
 C {lab_pin.sym} 260 -240 0 0 {name=l1708 lab=VDD}
 T {unit cascode: two units
 charge TG at start-up} 271.25 -214 0 0 0.2 0.2 {}
+C {ipin.sym} -400 260 0 0 {name=p15 lab=PBZ}
+T {Level fill: SX and SY keep their levels at every Z} 6040 -160 0 0 0.4 0.4 {}
+T {The diode pairs carry I_O, which scales with Z, into R_SX and R_SY. A PBZ unit
+is taken from a copy of 0.94 units on Vref, and the rest, u (0.94 - Z / Vref), is mirrored into SX (10 times)
+and SY (28 times), the units of 2 I_O there. With Z tied to VREF the fill carries nothing.} 6040 720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 0 0 0 {name=MPBF W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6120 -30 0 1 {name=l1801 lab=VDD}
+C {lab_pin.sym} 6120 30 0 1 {name=l1802 lab=FM}
+C {lab_pin.sym} 6080 0 0 0 {name=l1803 lab=PBZ}
+C {lab_pin.sym} 6120 0 0 1 {name=l1804 lab=VDD}
+T {PBZ unit, u Z / Vref} 6131.25 26 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 160 0 0 {name=MPCF W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6120 130 0 1 {name=l1805 lab=FM}
+C {lab_pin.sym} 6120 190 0 1 {name=l1806 lab=CF}
+C {lab_pin.sym} 6080 160 0 0 {name=l1807 lab=PC}
+C {lab_pin.sym} 6120 160 0 1 {name=l1808 lab=VDD}
+T {unit cascode, L=4} 6131.25 186 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6100 520 0 0 {name=MNFS W=47 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6120 490 0 1 {name=l1809 lab=CF}
+C {lab_pin.sym} 6120 550 0 1 {name=l1810 lab=VSS}
+C {lab_pin.sym} 6080 520 0 0 {name=l1811 lab=TG}
+C {lab_pin.sym} 6120 520 0 1 {name=l1812 lab=VSS}
+T {0.94 unit on Vref, so that
+the fill is off at Z = Vref} 6131.25 546 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6420 0 0 0 {name=MPFD W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6440 -30 0 1 {name=l1813 lab=VDD}
+C {lab_pin.sym} 6440 30 0 1 {name=l1814 lab=CF}
+C {lab_pin.sym} 6400 0 0 0 {name=l1815 lab=CF}
+C {lab_pin.sym} 6440 0 0 1 {name=l1816 lab=VDD}
+T {takes the rest,
+up to 2/3 u} 6451.25 26 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6740 0 0 0 {name=MPFX W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6760 -30 0 1 {name=l1817 lab=VDD}
+C {lab_pin.sym} 6760 30 0 1 {name=l1818 lab=SX}
+C {lab_pin.sym} 6720 0 0 0 {name=l1819 lab=CF}
+C {lab_pin.sym} 6760 0 0 1 {name=l1820 lab=VDD}
+T {10 MPFD: 2 I_O of X
+is 10 units} 6771.25 26 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7060 0 0 0 {name=MPFY W=56 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 7080 -30 0 1 {name=l1821 lab=VDD}
+C {lab_pin.sym} 7080 30 0 1 {name=l1822 lab=SY}
+C {lab_pin.sym} 7040 0 0 0 {name=l1823 lab=CF}
+C {lab_pin.sym} 7080 0 0 1 {name=l1824 lab=VDD}
+T {28 MPFD: 2 I_O of Y
+is 28 units} 7091.25 26 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ BBY vdd by I=2.8*iu-v(iy)*2e-6
 
 * cells under test
 XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
-XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by s1 s2 levels
+XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by s1 s2 pb levels
 XOUT vdd_out 0 pb pc nc dp_fold dn_fold outp outn out
 VTAIL tail tail_sink 0
 VDP dp_fold dp 0

@@ -16,7 +16,7 @@ vax ax 0 1.24
 vbx bx 0 1.24
 vay ay 0 1.14
 vby by 0 1.14
-xlevels vdd 0 pb pc sx sy tail en ax bx ay by s1 s2 levels
+xlevels vdd 0 pb pc sx sy tail en ax bx ay by s1 s2 pb levels
 
 .control
 set num_threads=1
