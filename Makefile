@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim test unit signoff gmid clean
+.PHONY: all netlist layout sim test unit signoff gmid parameters clean
 
 all: netlist
 
@@ -38,11 +38,25 @@ sim: netlist layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, so that one run's extraction and faults
+# overlap another's benches. The drawn cells' runs are mostly one-thread DRC and extraction, so two
+# jobs serve each of them; the divider's run gets four, one a corner, and the multiplier's the rest.
+SIGNOFF_CORES ?= 8
+
 signoff: netlist layout
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in nowlan_quad) cores=$(SIGNOFF_CORES);; divider) cores=4;; *) cores=2;; esac; \
+	  echo "signoff run $$config -j $$cores"; \
+	  signoff run $$config -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$${entry#*:}.toml:"; cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: netlist layout unit signoff
 	@echo "pending items (signoff/pending):"
@@ -70,7 +84,7 @@ plots:
 # its printed feedthrough row instead.
 MISMATCH_CORNERS := tt ss_cold
 
-.PHONY: mc200 crossings
+.PHONY: mc200 mcz crossings
 
 mc200: netlist layout
 	@mkdir -p build/mismatch
@@ -92,6 +106,22 @@ mc200: netlist layout
 	   done; } > doc/mismatch.md
 	@cat doc/mismatch.md
 
+# divider feedthrough at Z = 0.4 V over 30 samples at tt, added to doc/mismatch.md
+# No row asks for the mcz testbench, so CI never runs it. Set MCZ_JOBS on a shared machine to cap
+# the ngspice runs that signoff starts side by side.
+MCZ_SAMPLES := 30
+MCZ_JOBS ?=
+MCZ_SIM = signoff sim signoff/divider.toml mcz --corner tt --samples $(MCZ_SAMPLES) --out build/mismatch/z04$(if $(MCZ_JOBS), -j $(MCZ_JOBS))
+
+mcz: netlist layout
+	@mkdir -p build/mismatch
+	@echo "mcz: $(MCZ_SAMPLES) samples at tt, Z = 0.4 V"
+	@$(MCZ_SIM) > build/mismatch/z04.txt 2>&1 || \
+	  { cat build/mismatch/z04.txt; echo "mcz: signoff sim failed"; exit 1; }
+	@cat build/mismatch/z04.txt
+	$(PYTHON) scripts/mismatch.py build/mismatch/z04 --bench mcz --corner tt --samples $(MCZ_SAMPLES) \
+	  --printed build/mismatch/z04.txt --command "$(MCZ_SIM)" --section build/mismatch/z04.md --doc doc/mismatch.md
+
 # block and dc benches at the corner crossings, recorded in doc/crossings.md
 CROSSINGS_OUT ?= build/crossings
 
@@ -101,6 +131,25 @@ crossings: netlist
 # gm/ID of one core pair at each corner
 gmid:
 	$(PYTHON) scripts/gmid.py doc/gmid.md
+
+# model parameters of every corner from the last sign-off run, into model/corners
+parameters:
+	@run=build/signoff/nowlan_quad/spec/model; files=""; \
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  for name in parameters parameters_z04; do \
+	    test -s $$run/$$corner/$$name.toml || { echo "parameters: $$run/$$corner/$$name.toml is missing"; exit 1; }; \
+	    files="$$files $$run/$$corner/$$name.toml"; \
+	  done; \
+	done; \
+	$(PYTHON) -m model $$files || exit 1; \
+	mkdir -p model/corners; \
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  for suffix in "" _z04; do \
+	    source=$$run/$$corner/parameters$$suffix.toml; \
+	    { echo "# Copied by \`make parameters\` from $$source."; cat $$source; } > model/corners/$$corner$$suffix.toml; \
+	    echo "parameters: model/corners/$$corner$$suffix.toml"; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -16,11 +16,18 @@ FULL_SCALE = 1.0
 TRAN_WINDOWS = [(30e-6, 1.2e-3), (1.23e-3, 2.2e-3), (2.23e-3, 3.2e-3)]
 STARTUP_CASES = {"ramp0": 9e-6, "ramp1": 9e-6, "en0": 10e-6, "en1": 10e-6}
 STARTUP_SIGNALS = ("OUTP", "OUTN", "difference")
+ZSTARTUP_CASES = {"rampz": 9e-6, "enz": 10e-6}
 AC_POINTS = {"0": "bandwidth_khz", "0.5": "bandwidth_yhalf_khz", "-0.5": "bandwidth_yneghalf_khz",
              "1": "bandwidth_yfull_khz", "-1": "bandwidth_yneg_full_khz"}
 PSR_POINTS = 7
 YSWEEP_X = ("1", "-1", "0.5")
 YSWEEP_GAINS = {"gain_tenth_pct": 0.1, "gain_half_pct": 0.5, "gain_full_pct": 1.0}
+DIVIDER_Z = {"0.6": "z06", "0.8": "z08", "1.2": "z12"}
+DIVIDER_LOW_Z = {"0.4": "z04"}
+DIVIDER_Y = ("1", "-1", "0.5", "-0.5")
+ZAC_Z = ("0.4", "0.6", "0.8", "1", "1.2")
+ZAC_Y = ("0", "0.5", "-0.5", "1", "-1")
+ZAC_LIMIT_KHZ = 300.0
 
 
 def dc(folder):
@@ -67,6 +74,38 @@ def ysweep(folder):
     print_figure("nonlinearity_pct", highest(nonlinearity))
 
 
+def divider(folder, levels=None):
+    gains, nonlinearity = [], []
+    for z, tag in (levels or DIVIDER_Z).items():
+        span = float(z) / 1.2 * FULL_SCALE
+        ideal, measured = [], []
+        for fraction in DIVIDER_Y:
+            path = folder / f"divider_{z}_{fraction}"
+            rows = np.array(read_table(path, 10))
+            vx, vy, vref, vz, vout = rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7], rows[:, 9]
+            if np.ptp(vref) > 1e-3 or np.ptp(vz) > 1e-3:
+                raise DataError(f"{path}: reference or Z moved during the sweep")
+            if abs(float(np.mean(vz)) - float(z)) > 0.01 * float(z):
+                raise DataError(f"{path}: Z is {np.mean(vz):.4g} V, not {z} V")
+            if np.min(vx) > -0.99 * span or np.max(vx) < 0.99 * span:
+                raise DataError(f"{path}: X does not span +-{span:.4g} V")
+            if abs(float(np.mean(vy)) - float(fraction) * span) > 0.01 * span:
+                raise DataError(f"{path}: Y is {np.mean(vy):.4g} V, not {float(fraction) * span:.4g} V")
+            ideal.append(transfer.ideal_quotient(vx, vy, vref, vz))
+            measured.append(vout)
+        gain, deviation = transfer.fit_errors(np.concatenate(ideal), np.concatenate(measured), FULL_SCALE)
+        print_figure(f"gain_{tag}_pct", gain)
+        print_figure(f"nonlinearity_{tag}_pct", deviation)
+        gains.append(gain)
+        nonlinearity.append(deviation)
+    print_figure("gain_worst_pct", timing.signed_worst(gains))
+    print_figure("nonlinearity_pct", highest(nonlinearity))
+
+
+def divider_low(folder):
+    divider(folder, DIVIDER_LOW_Z)
+
+
 def mc(folder):
     rows = read_table(folder / "feedthrough.txt", 4)
     if len(rows) != 1:
@@ -81,6 +120,36 @@ def ac(folder):
         bandwidths[name] = response.bandwidth_hz(rows[:, 0], rows[:, 1]) / 1e3
         print_figure(name, bandwidths[name])
     print_figure("bandwidth_worst_khz", lowest(bandwidths.values()))
+
+
+def zac(folder):
+    worst = []
+    for z in ZAC_Z:
+        bandwidths = []
+        for fraction in ZAC_Y:
+            rows = np.array(read_table(folder / f"zac_{z}_{fraction}", 2))
+            bandwidths.append(response.bandwidth_hz(rows[:, 0], rows[:, 1]) / 1e3)
+        worst.append(lowest(bandwidths))
+        print_figure(f"bandwidth_z{z.replace('.', '')}_khz", worst[-1])
+    print_figure("z_min_300khz_v", lowest_passing([float(z) for z in ZAC_Z], worst, ZAC_LIMIT_KHZ))
+
+
+def lowest_passing(levels, figures, limit):
+    """Smallest level from which every higher level keeps figure >= limit, found by linear interpolation.
+
+    levels rise; the highest one must pass.
+    """
+    if len(levels) != len(figures) or len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise DataError("levels must rise, with a figure for each")
+    if figures[-1] < limit:
+        raise DataError(f"the highest level {levels[-1]:g} misses {limit:g}")
+    index = len(levels) - 1
+    while index > 0 and figures[index - 1] >= limit:
+        index -= 1
+    if index == 0:
+        return levels[0]
+    low, high = figures[index - 1], figures[index]
+    return levels[index - 1] + (limit - low) / (high - low) * (levels[index] - levels[index - 1])
 
 
 def psr(folder):
@@ -103,8 +172,19 @@ def tran(folder):
 
 
 def startup(folder):
+    worst = settle_cases(folder, STARTUP_CASES)
+    print_figure("settle_us", highest(worst))
+
+
+def zstartup(folder):
+    worst = settle_cases(folder, ZSTARTUP_CASES)
+    print_figure("settle_us", highest(worst))
+
+
+def settle_cases(folder, cases):
+    """Print each case's settling time (us), the latest of OUTP, OUTN and their difference."""
     worst = []
-    for name, start in STARTUP_CASES.items():
+    for name, start in cases.items():
         path = folder / f"startup_{name}.txt"
         rows = np.array(read_table(path, 2 * len(STARTUP_SIGNALS)))
         time = rows[:, 0]
@@ -118,7 +198,7 @@ def startup(folder):
                 raise DataError(f"{path}: {signal}: {error}") from None
         worst.append(highest(settle) * 1e6)
         print_figure(f"settle_{name}_us", worst[-1])
-    print_figure("settle_us", highest(worst))
+    return worst
 
 
 def lowest(values):
@@ -135,7 +215,8 @@ def highest(values):
     return max(values)
 
 
-BENCHES = {"dc": dc, "ysweep": ysweep, "mc": mc, "ac": ac, "psr": psr, "tran": tran, "startup": startup}
+BENCHES = {"dc": dc, "ysweep": ysweep, "divider": divider, "divider_low": divider_low, "mc": mc, "ac": ac, "zac": zac, "psr": psr,
+           "tran": tran, "startup": startup, "zstartup": zstartup}
 
 
 def main(argv):

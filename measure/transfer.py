@@ -10,6 +10,21 @@ def ideal_product(vx, vy, vref=1.2):
     return 1.2 * np.asarray(vx) * np.asarray(vy) / vref
 
 
+def ideal_quotient(vx, vy, vref, vz):
+    """Return 1.2*Vx*Vy*Vref/Z^2, the divider's output."""
+    vz = np.asarray(vz, dtype=float)
+    if np.any(vz <= 0):
+        raise DataError("Z not positive")
+    return 1.2 * np.asarray(vx) * np.asarray(vy) * np.asarray(vref) / vz**2
+
+
+def fit_errors(ideal, measured, full_scale=1.0):
+    """Best-fit gain error (%) and worst deviation from the fitted line (% of full scale)."""
+    slope, offset = best_fit(ideal, measured)
+    residual = np.asarray(measured, dtype=float) - (slope * np.asarray(ideal, dtype=float) + offset)
+    return 100.0 * (slope - 1.0), 100.0 * float(np.max(np.abs(residual))) / full_scale
+
+
 def best_fit(ideal, measured):
     """Return slope and offset of the least-squares line measured = slope*ideal + offset."""
     ideal = np.asarray(ideal, dtype=float)

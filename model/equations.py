@@ -5,6 +5,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 FULL_SCALE = 1.0
+REFERENCE = 1.2
 MIRROR = 2.0
 
 

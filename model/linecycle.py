@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .equations import FULL_SCALE, output
+from .equations import FULL_SCALE, REFERENCE, output
 
 LINE_HZ = 50.0
 CYCLES = 10
@@ -28,11 +28,16 @@ def noise(p, count, sample_hz, seed):
 
 
 def reference(p, vy, cycles=CYCLES, line_hz=LINE_HZ, sample_hz=SAMPLE_HZ, seed=1, with_noise=True):
-    """Time (s), X (V) and reference V(OUTP) - V(OUTN) (V) with X a full-wave rectified sine of FS."""
+    """Time (s), X (V) and reference V(OUTP) - V(OUTN) (V) at the Z of p.
+
+    X is a full-wave rectified sine of FS and Y is vy, both scaled by Z / VREF as the line's feed-forward
+    scales them, so Z = 1.2 V and 0.4 V stand for 265 Vac and 90 Vac.
+    """
     count = int(round(cycles * sample_hz / line_hz))
     time = np.arange(count) / sample_hz
-    vx = FULL_SCALE * np.abs(np.sin(2 * np.pi * line_hz * time))
-    ref = output(vx, np.full(count, float(vy)), p)
+    scale = p.z / REFERENCE
+    vx = scale * FULL_SCALE * np.abs(np.sin(2 * np.pi * line_hz * time))
+    ref = output(vx, np.full(count, scale * float(vy)), p)
     if with_noise:
         ref = ref + noise(p, count, sample_hz, seed)
     return time, vx, ref

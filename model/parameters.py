@@ -22,6 +22,7 @@ class Transconductor:
 class Parameters:
     corner: str
     temperature: float      # C
+    z: float                # Z pin (V)
     x: Transconductor
     y: Transconductor
     slope_x_diodes: float   # n of the X diode pair
@@ -38,7 +39,7 @@ class Parameters:
     noise_density: tuple    # differential output, V/sqrt(Hz)
 
 
-POSITIVE = ("current", "gain", "slope_x_diodes", "slope_quad", "slope_y_diodes",
+POSITIVE = ("z", "current", "gain", "slope_x_diodes", "slope_quad", "slope_y_diodes",
             "slope_lower", "tail", "fold", "r_deg", "resistor_ratio")
 
 
@@ -102,12 +103,18 @@ def read(path):
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"{path}: {error}") from None
-    return from_table(table)
+    try:
+        return from_table(table)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
 
 
-def write(path, p):
-    """Write parameters as TOML that read() takes back exactly."""
-    lines = [f'corner = "{p.corner}"']
+def write(path, p, comments=()):
+    """Write parameters as TOML that read() takes back exactly, after comment lines."""
+    if any("\n" in line for line in comments):
+        raise ValueError("a comment line holds a line break")
+    lines = [f"# {line}".rstrip() for line in comments]
+    lines.append(f'corner = "{p.corner}"')
     for field in fields(Parameters):
         value = getattr(p, field.name)
         if field.name in ("corner", "x", "y"):

@@ -83,6 +83,28 @@ def mismatch(folder, target):
            "Feedthrough, 200 samples, extracted core", target / "mismatch_feedthrough.png")
 
 
+def divider(run, target):
+    fig, axis = figure()
+
+    # tt and the corner farthest from the ideal quotient
+    curves = {}
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        # wrdata columns: X, Y, VREF, Z and the output, each after its scale
+        rows = np.loadtxt(run / "divider" / corner / "divider_zsweep")
+        vx, vy, vref, vz, vout = rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7], rows[:, 9]
+        curves[corner] = (vz, vout, 1.2 * vx * vy * vref / vz**2)
+    worst = max(("ss_hot", "ss_cold", "ff_cold"),
+                key=lambda corner: np.max(np.abs(curves[corner][1] - curves[corner][2])))
+    for corner in ("tt", worst):
+        vz, vout, ideal = curves[corner]
+        error = 100 * np.max(np.abs(vout - ideal))
+        axis.plot(vz, vout, marker="o", markersize=3, label=f"{corner}, worst error {error:.2f}% of FS")
+    vz, _, ideal = curves["tt"]
+    axis.plot(vz, ideal, color="gray", linestyle="--", linewidth=0.8, label="1.2 Vx Vy Vref / Z^2")
+    finish(fig, axis, "Z (V)", "V(OUTP) - V(OUTN) (V)", "Divider at Vx = Vy = +1/3 V, extracted core",
+           target / "divider_z.png")
+
+
 def line_cycle(run, target):
     from model.linecycle import LEVELS, reference, thd_pct
     from model.parameters import read
@@ -111,16 +133,21 @@ def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="scripts/plots.py")
     parser.add_argument("--run", default="build/signoff/nowlan_quad/spec", help="spec folder of a sign-off run")
+    parser.add_argument("--divider-run", default="build/signoff/divider/spec", help="spec folder of the divider's run")
     parser.add_argument("--mismatch", default="build/mismatch", help="folder of make mc200")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--skip-mismatch", action="store_true", help="keep the 200-sample histogram as it is")
     args = parser.parse_args(argv[1:])
     run, target = Path(args.run), Path(args.out)
     target.mkdir(parents=True, exist_ok=True)
     for step in (transfer, response, startup, line_cycle):
         print(f"plots: {step.__name__}")
         step(run, target)
-    print("plots: mismatch")
-    mismatch(Path(args.mismatch), target)
+    print("plots: divider")
+    divider(Path(args.divider_run), target)
+    if not args.skip_mismatch:
+        print("plots: mismatch")
+        mismatch(Path(args.mismatch), target)
     return 0
 
 

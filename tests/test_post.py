@@ -331,3 +331,197 @@ def test_ysweep_short_of_full_scale(tmp_path, low, high):
     rewrite(path, rows[(rows[:, 3] > low - 1e-9) & (rows[:, 3] < high + 1e-9)])
     with pytest.raises(post.DataError, match="does not reach"):
         post.ysweep(tmp_path)
+
+
+def divider_family(folder, gains=None, bows=None, offset=0.002, zs=None):
+    """Write the divider sweeps: each Z with its own gain and an X^2 Y bow of known peak."""
+    gains, bows, zs = gains or {}, bows or {}, zs or {}
+    for z in {**post.DIVIDER_LOW_Z, **post.DIVIDER_Z}:
+        span = float(z) / 1.2
+        vx = np.linspace(-span, span, 21)
+        for fraction in post.DIVIDER_Y:
+            vy = float(fraction) * span
+            ideal = 1.2 * vx * vy * 1.2 / float(z) ** 2
+            vout = gains.get(z, 1.0) * ideal + bows.get(z, 0.0) * (vx / span) ** 2 * vy / span
+            write(folder / f"divider_{z}_{fraction}", vx, vx, np.full_like(vx, vy), np.full_like(vx, 1.2),
+                  np.full_like(vx, zs.get(z, float(z))), vout + offset)
+
+
+def test_divider_known_gain_and_nonlinearity(tmp_path, capsys):
+    divider_family(tmp_path, gains={"0.4": 0.97, "0.6": 1.01, "0.8": 0.995, "1.2": 0.98},
+                   bows={"0.4": 0.006, "0.8": 0.002})
+    post.divider(tmp_path)
+    got = figures(capsys)
+    assert "gain_z04_pct" not in got
+    assert got["gain_z06_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert got["gain_z08_pct"] == pytest.approx(-0.5, abs=1e-6)
+    assert got["gain_z12_pct"] == pytest.approx(-2.0, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(-2.0, abs=1e-6)
+
+    # a bow of b X^2 Y, even in X, leaves the slope and peaks at b at full scale
+    assert got["nonlinearity_z08_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert got["nonlinearity_z06_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert got["nonlinearity_pct"] == pytest.approx(0.2, abs=1e-6)
+
+    post.divider_low(tmp_path)
+    got = figures(capsys)
+    assert got["gain_z04_pct"] == pytest.approx(-3.0, abs=1e-6)
+    assert got["nonlinearity_z04_pct"] == pytest.approx(0.6, abs=1e-6)
+    assert got["gain_worst_pct"] == pytest.approx(-3.0, abs=1e-6)
+    assert "gain_z12_pct" not in got
+
+
+def test_divider_catches_factor_of_two_and_sign(tmp_path, capsys):
+    divider_family(tmp_path, gains={"0.6": 2.0})
+    post.divider(tmp_path)
+    assert figures(capsys)["gain_worst_pct"] == pytest.approx(100.0, abs=1e-6)
+    divider_family(tmp_path, gains={"0.8": -1.0})
+    post.divider(tmp_path)
+    assert figures(capsys)["gain_z08_pct"] == pytest.approx(-200.0, abs=1e-6)
+    divider_family(tmp_path, gains={"0.4": -2.0})
+    post.divider_low(tmp_path)
+    assert figures(capsys)["gain_z04_pct"] == pytest.approx(-300.0, abs=1e-6)
+
+
+def test_divider_uses_z_squared(tmp_path, capsys):
+    # the output of a multiplier that ignores Z reads 1 - (Z / Vref)^2 low at each Z
+    levels = {**post.DIVIDER_LOW_Z, **post.DIVIDER_Z}
+    divider_family(tmp_path, gains={z: (float(z) / 1.2) ** 2 for z in levels})
+    post.divider(tmp_path)
+    got = figures(capsys)
+    assert got["gain_z06_pct"] == pytest.approx(-75.0, abs=1e-3)
+    assert got["gain_z12_pct"] == pytest.approx(0.0, abs=1e-6)
+    post.divider_low(tmp_path)
+    assert figures(capsys)["gain_z04_pct"] == pytest.approx(100 * (1 / 9 - 1), abs=1e-3)
+
+
+def test_divider_worst_both_orders(tmp_path, capsys):
+    divider_family(tmp_path, gains={"0.6": 1.03, "1.2": 0.98}, bows={"0.6": 0.004, "0.8": 0.008})
+    post.divider(tmp_path)
+    got = figures(capsys)
+    assert got["gain_worst_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert got["nonlinearity_pct"] == pytest.approx(got["nonlinearity_z08_pct"])
+    divider_family(tmp_path, gains={"0.6": 0.98, "1.2": 1.03}, bows={"0.6": 0.008, "0.8": 0.004})
+    post.divider(tmp_path)
+    got = figures(capsys)
+    assert got["gain_worst_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert got["nonlinearity_pct"] == pytest.approx(got["nonlinearity_z06_pct"])
+    assert got["nonlinearity_z06_pct"] > got["nonlinearity_z08_pct"]
+
+
+def test_divider_missing_sweep(tmp_path):
+    divider_family(tmp_path)
+    (tmp_path / "divider_0.6_-0.5").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.divider(tmp_path)
+    (tmp_path / "divider_0.4_0.5").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.divider_low(tmp_path)
+
+
+def test_divider_garbled(tmp_path):
+    divider_family(tmp_path)
+    path = tmp_path / "divider_0.4_1"
+    lines = path.read_text().splitlines()
+    for garbled in (lines[5].replace("e", "x", 1), " ".join(lines[5].split()[:8])):
+        path.write_text("\n".join(lines[:5] + [garbled] + lines[6:]) + "\n")
+        with pytest.raises(post.DataError):
+            post.divider_low(tmp_path)
+
+
+def test_divider_wrong_z(tmp_path):
+    divider_family(tmp_path, zs={"0.8": 1.2})
+    with pytest.raises(post.DataError, match="Z is"):
+        post.divider(tmp_path)
+
+
+def test_divider_short_x_span(tmp_path):
+    divider_family(tmp_path)
+    path = tmp_path / "divider_1.2_0.5"
+    rows = np.loadtxt(path)
+    rewrite(path, rows[2:-2])
+    with pytest.raises(post.DataError, match="span"):
+        post.divider(tmp_path)
+
+
+def zac_files(folder, poles):
+    """One-pole responses, the pole of each (Z, Y) from poles or 1 MHz."""
+    f = np.logspace(3, 8, 201)
+    for z in post.ZAC_Z:
+        for fraction in post.ZAC_Y:
+            pole = poles.get((z, fraction), 1e6)
+            write(folder / f"zac_{z}_{fraction}", f, 3 / np.sqrt(1 + (f / pole) ** 2))
+
+
+def test_zac_worst_y_and_lowest_z(tmp_path, capsys):
+    # worst Y per Z: 150, 250, 350, 400, 500 kHz, so 300 kHz is kept from Z = 0.7 V
+    poles = {("0.4", "1"): 150e3, ("0.6", "-1"): 250e3, ("0.8", "-0.5"): 350e3, ("1", "0"): 400e3,
+             ("1.2", "0.5"): 500e3}
+    zac_files(tmp_path, poles)
+    post.zac(tmp_path)
+    got = figures(capsys)
+    assert got["bandwidth_z04_khz"] == pytest.approx(150, rel=0.01)
+    assert got["bandwidth_z06_khz"] == pytest.approx(250, rel=0.01)
+    assert got["bandwidth_z12_khz"] == pytest.approx(500, rel=0.01)
+    assert got["z_min_300khz_v"] == pytest.approx(0.7, abs=0.005)
+
+
+def test_zac_worst_both_orders(tmp_path, capsys):
+    zac_files(tmp_path, {("0.4", "1"): 150e3, ("0.4", "-1"): 200e3})
+    post.zac(tmp_path)
+    assert figures(capsys)["bandwidth_z04_khz"] == pytest.approx(150, rel=0.01)
+    zac_files(tmp_path, {("0.4", "1"): 200e3, ("0.4", "-1"): 150e3})
+    post.zac(tmp_path)
+    got = figures(capsys)
+    assert got["bandwidth_z04_khz"] == pytest.approx(150, rel=0.01)
+    assert got["z_min_300khz_v"] == pytest.approx(0.4 + 0.2 * 150 / 850, rel=0.01)
+
+
+def test_zac_every_z_keeps_the_limit(tmp_path, capsys):
+    zac_files(tmp_path, {})
+    post.zac(tmp_path)
+    assert figures(capsys)["z_min_300khz_v"] == pytest.approx(0.4)
+
+
+def test_zac_missing_and_garbled(tmp_path):
+    zac_files(tmp_path, {})
+    (tmp_path / "zac_0.8_-0.5").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.zac(tmp_path)
+    zac_files(tmp_path, {})
+    (tmp_path / "zac_1_1").write_text("1e3 3.0\n1e4 x\n")
+    with pytest.raises(post.DataError):
+        post.zac(tmp_path)
+
+
+def test_lowest_passing():
+    levels = [0.4, 0.6, 0.8, 1.0, 1.2]
+    assert post.lowest_passing(levels, [100, 200, 400, 300, 500], 300) == pytest.approx(0.7)
+
+    # a dip below the limit above a passing level counts from the dip
+    assert post.lowest_passing(levels, [400, 200, 400, 250, 500], 300) == pytest.approx(1.0 + 0.2 * 50 / 250)
+    with pytest.raises(post.DataError, match="misses"):
+        post.lowest_passing(levels, [400, 400, 400, 400, 200], 300)
+    with pytest.raises(post.DataError):
+        post.lowest_passing([0.4, 0.3], [400, 400], 300)
+
+
+def test_zstartup_known_and_separate_from_startup(tmp_path, capsys):
+    startup_files(tmp_path)
+    for case, delay in (("rampz", 30e-6), ("enz", 45e-6)):
+        t = np.linspace(0, 200e-6, 2001)
+        start = post.ZSTARTUP_CASES[case]
+        signals = [np.where(t < start + delay, value - 0.5, value) for value in (1.9, 0.9, 1.0)]
+        write(tmp_path / f"startup_{case}.txt", t, *signals)
+    post.zstartup(tmp_path)
+    got = figures(capsys)
+    assert got["settle_rampz_us"] == pytest.approx(30.0, abs=0.2)
+    assert got["settle_enz_us"] == pytest.approx(45.0, abs=0.2)
+    assert got["settle_us"] == pytest.approx(45.0, abs=0.2)
+
+    # the multiplier's cases alone set the start-up row
+    post.startup(tmp_path)
+    assert figures(capsys)["settle_us"] < 10
+    (tmp_path / "startup_enz.txt").unlink()
+    with pytest.raises(post.DataError, match="missing"):
+        post.zstartup(tmp_path)

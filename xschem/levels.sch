@@ -363,7 +363,9 @@ C {ipin.sym} -400 260 0 0 {name=p15 lab=PBZ}
 T {Level fill: SX and SY keep their levels at every Z} 6040 -160 0 0 0.4 0.4 {}
 T {The diode pairs carry I_O, which scales with Z, into R_SX and R_SY. A PBZ unit
 is taken from a copy of 0.94 units on Vref, and the rest, u (0.94 - Z / Vref), is mirrored into SX (10 times)
-and SY (28 times), the units of 2 I_O there. With Z tied to VREF the fill carries nothing.} 6040 720 0 0 0.25 0.25 {}
+and SY (28 times), the units of 2 I_O there. With Z tied to VREF the fill carries nothing.
+During the precharge the X fill goes into the shorted X pair instead, which reaches SX through the
+diodes, so the X gates charge on about 2 I_O of Z = Vref at every Z.} 6040 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 0 0 0 {name=MPBF W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 6120 -30 0 1 {name=l1801 lab=VDD}
@@ -397,11 +399,27 @@ up to 2/3 u} 6451.25 26 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6740 0 0 0 {name=MPFX W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 6760 -30 0 1 {name=l1817 lab=VDD}
-C {lab_pin.sym} 6760 30 0 1 {name=l1818 lab=SX}
+C {lab_pin.sym} 6760 30 0 1 {name=l1818 lab=FX}
 C {lab_pin.sym} 6720 0 0 0 {name=l1819 lab=CF}
 C {lab_pin.sym} 6760 0 0 1 {name=l1820 lab=VDD}
 T {10 MPFD: 2 I_O of X
 is 10 units} 6771.25 26 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6740 340 0 0 {name=MSFA W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6760 310 0 1 {name=l1825 lab=FX}
+C {lab_pin.sym} 6760 370 0 1 {name=l1826 lab=AX}
+C {lab_pin.sym} 6720 340 0 0 {name=l1827 lab=PRE}
+C {lab_pin.sym} 6760 340 0 1 {name=l1828 lab=VSS}
+T {X fill into the shorted
+X pair during precharge} 6771.25 366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6740 520 0 0 {name=MSFS W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6760 490 0 1 {name=l1829 lab=FX}
+C {lab_pin.sym} 6760 550 0 1 {name=l1830 lab=SX}
+C {lab_pin.sym} 6720 520 0 0 {name=l1831 lab=PRE_1}
+C {lab_pin.sym} 6760 520 0 1 {name=l1832 lab=VSS}
+T {X fill into SX
+after the release} 6771.25 546 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7060 0 0 0 {name=MPFY W=56 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 7080 -30 0 1 {name=l1821 lab=VDD}

@@ -10,18 +10,22 @@ predistorted by weak-inversion NMOS diode pairs, multiplied in a weak-inversion 
 its lower pair, and folded by PMOS mirrors into two grounded res_high_po loads. Every current is a
 ratio of Vref/R_B, so the gain rests on resistor and mirror ratios alone. During start-up a timer
 in the levels cell shorts each diode pair until the bias has settled, so the large diode gates
-start from x = y = 0. A Python model of the same equations, with its parameters taken from block
-runs at each corner, gives the THD of the current reference over ten line cycles.
+start from x = y = 0. A third input, Z, sets the transconductors' currents through a Z converter, so that the
+same circuit divides: V(OUTP) - V(OUTN) = 1.2 * Vx * Vy * Vref / Z^2 over Z = 0.4 to 1.2 V, the
+line feed-forward of a PFC controller. With Z tied to VREF it is the multiplier. A Python model
+of the same equations, with its parameters taken from block runs at each corner, gives the THD of
+the current reference over ten line cycles at both ends of the Z range.
 
 ```
-            VREF  EN
-             |    |
-         +---v----v---+  PB PC NC
-         |    bias    |------------------------------+
-         +------------+                              |
-  XP XN  +------------+  AX BX  +-------------+      |   +-----------+
- ------->|    gmx     |-------->|             |  DP  |   |           |  OUTP
-         +------------+         |    core     |----->+-->|    out    |------>
+            VREF  EN       Z
+             |    |        |
+         +---v----v---+  +-v------+
+         |    bias    |  | zconv  |  PBZ to gmx and gm
+         +------------+  +--------+
+              | PB PC NC
+  XP XN  +------------+  AX BX  +-------------+          +-----------+
+ ------->|    gmx     |-------->|             |  DP      |           |  OUTP
+         +------------+         |    core     |--------->|    out    |------>
   YP YN  +------------+  AY BY  | X, Y diodes |  DN      |  fold and |  OUTN
  ------->|  gm (Y)    |-------->| lower pair  |--------->|    R_L    |------>
          +------------+         |    quad     |          +-----------+
@@ -38,6 +42,7 @@ runs at each corner, gives the THD of the current reference over ten line cycles
 |---|---|---|---|
 | VDD, VSS | supply | 4.5 to 5.5 V | regulated controller rail |
 | VREF | input | 1.2 V | MOS gate, no DC current |
+| Z | input | 0.4 to 1.2 V | MOS gate, no DC current; tie to VREF for the multiplier |
 | EN | input | 0 or VDD | high enables, low turns every current off |
 | XP, XN, YP, YN | input | 1.0 to 2.0 V | +-1 V differential full scale at 1.5 V common mode |
 | OUTP, OUTN | output | 0.9 to 2.0 V | +-1 V differential full scale, about 1.44 V common mode, 2 pF each |
@@ -107,18 +112,20 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
-| `make netlist` | netlists the six leaf schematics into `build/xschem/` |
+| `make netlist` | netlists the seven leaf schematics into `build/xschem/` |
 | `make sim` | netlists the cells, draws the core and runs the product transient at tt, printing `product_error_pct` |
-| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make blocks` | the block testbenches of bias, gm and core at tt |
 | `make layout` | draws the core in Magic (`layout/core.tcl`) into `build/layout/core.gds` |
-| `make gmid` | gm/ID of one core device at each corner, written to `doc/gmid.md` |
+| `make gmid` | gm/ID of the core devices at each corner and the divider's density budget, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
+| `make mcz` | 30-sample mismatch run of the divider at Z = 0.4 V, tt, added to `doc/mismatch.md` (run it after `make mc200`) |
+| `make parameters` | copies the model parameters of every corner of the last sign-off run to `model/corners/` |
 | `make crossings` | block and dc benches at the corner crossings, recorded in `doc/crossings.md` |
 | `make plots` | draws the datasheet curves from the last sign-off run and `make mc200` |
-| `python3 -m model PARAMETERS` | the reference THD at Y = +FS, +FS/2 and +FS/10 from a parameter file of the model bench |
+| `python3 -m model FILE [FILE ...]` | the reference THD at Y = +FS, +FS/2 and +FS/10 for each parameter file, at its corner and Z, for example `model/corners/tt.toml model/corners/tt_z04.toml` |
 
-The leaf schematics in `xschem/` are the sources of the six cells. You open and edit them in xschem
+The leaf schematics in `xschem/` are the sources of the seven cells. You open and edit them in xschem
 with the project setup (`xschem --rcfile xschem/xschemrc xschem/bias.sch`). Each sheet draws one
 current branch a column, with VDD at the top and VSS at the bottom, and each device carries the
 reason for its size beside it. Every wire must reach a named label or pin, because `make netlist`
@@ -126,7 +133,9 @@ rejects a netlist with an unnamed net. The top level `netlist/nowlan_quad.spice`
 The testbenches in `benches/` are plain ngspice decks. Their figures are computed by the `measure`
 package, which has its own tests in `tests/`. The model bench runs the block decks of
 `benches/model/` at each corner, fits the parameters of the `model` package, writes them to
-`parameters.toml` in its run folder and compares the model with the whole multiplier.
+`parameters.toml` (Z = Vref) and `parameters_z04.toml` (Z = 0.4 V) in its run folder and compares
+the model with the whole multiplier. `model/corners/` holds these files from the last sign-off run,
+copied by `make parameters`, so the model runs on a fresh clone.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, runs `make sim` on the clean checkout and then calls `make test`. The last whole CI

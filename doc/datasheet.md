@@ -19,6 +19,7 @@ at the same corner. The runs are `signoff run signoff/nowlan_quad.toml` (ending 
 |---|---|---|---|
 | VDD, VSS | supply | 4.5 to 5.5 V | regulated controller rail |
 | VREF | input | 1.2 V | MOS gate, no DC current |
+| Z | input | 0.4 to 1.2 V | MOS gate, no DC current; tie to VREF for the multiplier |
 | EN | input | 0 or VDD | high enables, low turns every current off |
 | XP, XN, YP, YN | input | 1.0 to 2.0 V | +-1 V differential full scale at 1.5 V common mode |
 | OUTP, OUTN | output | 0.9 to 2.0 V | +-1 V differential full scale, about 1.44 V common mode |
@@ -69,6 +70,34 @@ one corner. The corners are listed in the README.
 
 Every row of the specification is met in this release.
 
+## Divider mode
+
+With Z driven instead of tied to VREF, the IP divides:
+V(OUTP) - V(OUTN) = 1.2 * Vx * Vy * Vref / Z^2. Z sets the transconductors' currents, so each input
+must stay within +-FS * Z / 1.2 V, and the output then spans +-1 V at every Z. The Z pin is a MOS
+gate and draws no DC current. Every other characteristic of this datasheet is given with Z tied to
+VREF.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Z | 0.4 | | 1.2 | V |
+| Input differential range (Vx, Vy) | -FS * Z / 1.2 V | | +FS * Z / 1.2 V | V |
+
+| Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
+|---|---|---|---|---|---|
+@DSROWS@
+
+The stretch rows of the divider (bandwidth and start-up at Z = 0.4 V) and the feedthrough at
+Z = 0.4 V are printed against the multiplier's limits. The specification sets none for the divider,
+and these three miss the multiplier's. Each is listed in `signoff/pending` with its cause: the weak
+sides of the Y path and the weak X diode run on a third of their current at Z = 0.4 V, and the
+offsets weigh three times more against the smaller inputs.
+
+![Output against Z](plots/divider_z.png)
+
+The output at Vx = Vy = +1/3 V with Z swept from 0.4 to 1.2 V, at tt and at the corner farthest
+from the ideal quotient, with 1.2 Vx Vy Vref / Z^2 dashed (extracted, divider testbench).
+
 ## Line-cycle behaviour
 
 The reference THD is the distortion of the line current that the reference commands. The model
@@ -79,16 +108,19 @@ every Y the THD is set by the X path. Its main term is the X diodes' slope facto
 quad's, which the model bench finds 1.0% above the quad's at tt and 0.53% above it at ss_hot, the
 corner of the lowest THD (same run).
 
-| Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 |
-|---|---|---|---|---|
-| tt | 0.050 | 0.145% | 0.145% | 0.148% |
-| ss_hot | 0.21 | 0.077% | 0.078% | 0.081% |
-| ss_cold | 0.15 | 0.168% | 0.169% | 0.172% |
-| ff_cold | 0.18 | 0.166% | 0.167% | 0.169% |
+| Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 | THD at Y = +FS, Z = 0.4 V |
+|---|---|---|---|---|---|
+| tt | 0.050 | 0.145% | 0.145% | 0.148% | 0.262% |
+| ss_hot | 0.21 | 0.077% | 0.078% | 0.081% | 0.113% |
+| ss_cold | 0.15 | 0.168% | 0.169% | 0.172% | 0.304% |
+| ff_cold | 0.18 | 0.166% | 0.167% | 0.169% | 0.291% |
 
-You can run the model on the parameters of any corner of a sign-off run:
+The THD at Z = 0.4 V is the divider at the low line (90 Vac for 265 Vac at Z = 1.2 V), with X and
+Y scaled by Z / 1.2 V. It is higher because both diode pairs run at a third of the density of the
+pairs they drive. The parameter files of every corner of the last sign-off run are committed in
+`model/corners/`, so you can run the model on a fresh clone:
 
-    python3 -m model build/signoff/nowlan_quad/spec/model/tt/parameters.toml
+    python3 -m model model/corners/tt.toml model/corners/tt_z04.toml
 
 ## Curves
 
