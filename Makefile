@@ -63,7 +63,7 @@ test: netlist layout unit signoff
 	@cat signoff/pending
 
 # block testbenches at the typical corner
-BLOCKS := bias gm core
+BLOCKS := bias zconv gm core
 
 blocks: netlist
 	@for block in $(BLOCKS); do \
@@ -95,7 +95,8 @@ mc200: netlist layout
 	  grep -q "^row feedthrough, .* at $$corner, 3sigma of 200 samples" build/mismatch/$$corner.txt || \
 	    { cat build/mismatch/$$corner.txt; echo "mc200: no feedthrough row over 200 samples at $$corner"; exit 1; }; \
 	done
-	@{ echo "# Mismatch runs of 200 samples"; echo; \
+	@sed -n '/^## Divider feedthrough/,$$p' doc/mismatch.md > build/mismatch/divider_section.md
+	@{ echo "# Mismatch runs"; echo; \
 	   echo "Written by \`make mc200\` on $$(date -u +%Y-%m-%d), with the extracted core. The sign-off holds the"; \
 	   echo "feedthrough to 3 sigma of 30 samples at tt. These runs repeat the mc testbench with 200 fixed-seed"; \
 	   echo "samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh most."; \
@@ -103,7 +104,8 @@ mc200: netlist layout
 	     echo; echo "## $$corner"; echo; \
 	     echo "\`signoff sim signoff/nowlan_quad.toml mc --corner $$corner --samples 200\` printed:"; echo; \
 	     grep -E "^(mc $$corner mismatch:|row feedthrough,)" build/mismatch/$$corner.txt | sed 's/^/    /'; \
-	   done; } > doc/mismatch.md
+	   done; \
+	   if [ -s build/mismatch/divider_section.md ]; then echo; cat build/mismatch/divider_section.md; fi; } > doc/mismatch.md
 	@cat doc/mismatch.md
 
 # divider feedthrough at Z = 0.4 V over 30 samples at tt, added to doc/mismatch.md

@@ -210,8 +210,8 @@ def section(result, command, date, corner="tt"):
         f"multiplier's feedthrough row, 3 sigma of 30 samples at tt within +-{LIMIT_PCT:g} % of FS, and it is {verdict}",
         "that limit.",
         "",
-        "The mcz testbench has no row, so `signoff run` leaves it out and CI does not run it. Note that",
-        "`make mc200` rewrites this file without this section, so run `make mcz` after it.",
+        "The mcz testbench has no row, so `signoff run` leaves it out and CI does not run it. `make mc200`",
+        "rewrites the sections above and keeps this one.",
     ]
     return "\n".join(lines) + "\n"
 

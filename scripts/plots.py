@@ -100,7 +100,7 @@ def divider(run, target):
         error = 100 * np.max(np.abs(vout - ideal))
         axis.plot(vz, vout, marker="o", markersize=3, label=f"{corner}, worst error {error:.2f}% of FS")
     vz, _, ideal = curves["tt"]
-    axis.plot(vz, ideal, color="gray", linestyle="--", linewidth=0.8, label="1.2 Vx Vy Vref / Z^2")
+    axis.plot(vz, ideal, color="black", linestyle="--", linewidth=0.8, zorder=3, label="1.2 Vx Vy Vref / Z^2")
     finish(fig, axis, "Z (V)", "V(OUTP) - V(OUTN) (V)", "Divider at Vx = Vy = +1/3 V, extracted core",
            target / "divider_z.png")
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 from dataclasses import replace
 
 import numpy as np
@@ -266,3 +267,19 @@ def test_command_fails_on_any_bad_file(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "thd_pct" not in captured.out
     assert "z is missing" in captured.err
+
+
+def test_committed_corner_files_load():
+    # the parameter files of the last sign-off run, which a fresh clone runs the model on
+    folder = Path(__file__).resolve().parent.parent / "model" / "corners"
+    corners = ("tt", "ss_hot", "ss_cold", "ff_cold")
+    for corner in corners:
+        full = parameters.read(folder / f"{corner}.toml")
+        low = parameters.read(folder / f"{corner}_z04.toml")
+        print(f"model/corners: {corner} at Z = {full.z:g} and {low.z:g} V")
+        assert full.corner == low.corner == corner
+        assert full.z == pytest.approx(1.2, rel=1e-3)
+        assert low.z == pytest.approx(0.4, rel=1e-3)
+        assert low.x.current == pytest.approx(full.x.current / 3, rel=0.02)
+    assert sorted(path.stem for path in folder.glob("*.toml")) == sorted(
+        [corner for corner in corners] + [f"{corner}_z04" for corner in corners])

@@ -8,10 +8,11 @@ takes the rectified line voltage and Y the voltage loop's output, and the produc
 reference.
 
 Each figure below names its source. Extracted means the drawn core (`layout/core.tcl`, extracted by
-Magic) with the other four cells from their schematics, and every bench of the whole multiplier
+Magic) with the other six cells from their schematics, and every bench of the whole circuit
 simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
-at the same corner. The runs are `signoff run signoff/nowlan_quad.toml` (ending in SIGNOFF PASS) and
-`signoff run signoff/core.toml` of 2026-12-25, and `make mc200` of 2026-12-25.
+at the same corner. The runs are `signoff run signoff/nowlan_quad.toml`,
+`signoff run signoff/divider.toml` and `signoff run signoff/core.toml` of 2026-12-25, each ending in
+SIGNOFF PASS, and `make mc200` and `make mcz` of 2026-12-25.
 
 ## Pins
 
@@ -42,23 +43,23 @@ one corner. The corners are listed in the README.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -1.55% | -2.15% (ss_hot) | +-4% | extracted |
-| Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.92% | -2.47% (ss_hot) | +-4% | extracted |
-| Gain at Y = +-FS/2, +-FS | the same | -1.89%, -1.79% | -2.42%, -2.26% (ss_hot) | +-4% | extracted |
+| Gain error | best-fit slope, five Y values | -1.55% | -2.13% (ss_hot) | +-4% | extracted |
+| Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.92% | -2.45% (ss_hot) | +-4% | extracted |
+| Gain at Y = +-FS/2, +-FS | the same | -1.89%, -1.80% | -2.40%, -2.24% (ss_hot) | +-4% | extracted |
 | Y nonlinearity | worst deviation from the best-fit line over Y | 0.044% of FS | 0.075% of FS (ss_hot) | 1% of FS | extracted |
 | Nonlinearity | X swept at Y = +-FS | 0.27% of FS | 0.37% of FS (ff_cold) | 1% of FS | extracted |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.41% of FS (tt) | +-3% of FS | extracted |
-| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.43% of FS | -2.88% of FS (ss_cold) | +-3% of FS | extracted |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.21% of FS (ss_cold) | 0.5% of FS | extracted |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.74% of FS (tt) | +-3% of FS | extracted |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.46% of FS | 2.95% of FS (ss_cold) | +-3% of FS | extracted |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.092% of FS | 0.20% of FS (ss_cold) | 0.5% of FS | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 465 kHz (ss_hot) | 300 kHz | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 428 kHz (ss_hot) | 300 kHz | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 316 kHz (ss_hot) | 300 kHz | extracted |
-| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.60% of FS (ss_hot) | 5% of FS (3% at tt) | extracted |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.58% of FS (ss_hot) | 5% of FS (3% at tt) | extracted |
 | Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.029% of FS rms | 0.031% of FS rms (ss_hot) | 0.1% (stretch) | extracted |
-| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 15.4 us | 18.9 us (ss_hot) | 20 us | extracted |
-| Supply current | inputs at zero | 282.0 uA | | 300 uA (tt) | extracted |
+| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 13.8 us | 17.3 us (ss_hot) | 20 us | extracted |
+| Supply current | inputs at zero, Z converter included | 291.5 uA | | 300 uA (tt) | extracted |
 | Supply current, EN low | | 0.014 uA | | | extracted |
-| Bias OTA phase margin | | 83.4 deg | 79.4 deg (ss_hot) | 55 deg | extracted |
+| Bias OTA phase margin | | 82.0 deg | 78.1 deg (ss_hot) | 55 deg | extracted |
 | Follower loop phase margin | inputs at -FS, 0, +FS | 60.8 deg | 57.6 deg (ss_cold) | 55 deg | extracted |
 | Smallest quad VDS | over the dc sweeps | 0.31 V | 0.29 V (ss_hot) | | extracted |
 | Smallest quad drain cascode VDS | over the dc sweeps | 1.72 V | 1.09 V (ss_cold) | | extracted |
@@ -85,7 +86,17 @@ VREF.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-@DSROWS@
+| Gain error | best-fit slope against 1.2 Vx Vy Vref / Z^2, Z = 0.6, 0.8, 1.2 V | -1.57% (Z = 1.2 V) | -2.34% (ss_hot, Z = 0.6 V) | +-4% (project row) | extracted |
+| Gain error at Z = 0.4 V | the same | -0.90% | -2.99% (ss_hot) | +-4% (project row) | extracted |
+| Nonlinearity | worst deviation from the best-fit quotient, Z = 0.6 to 1.2 V | 0.49% of FS (Z = 0.6 V) | 0.57% of FS (ff_cold, Z = 0.6 V) | 1% of FS (project row) | extracted |
+| Nonlinearity at Z = 0.4 V | the same | 0.62% of FS | 0.69% of FS (ff_cold) | 1% of FS (project row) | extracted |
+| Diode slope match at Z = 0.4 V | n of each diode pair over n of its pair, less 1 | X +1.82%, Y +1.84% | X +2.09%, Y +2.02% (ss_cold) | +-3% (project rows) | extracted, model bench |
+| Z converter phase margin | Z = 1.2 and 0.4 V | 77.4 deg | 74.1 deg (ss_hot) | 55 deg (project row) | extracted |
+| Bandwidth, Y to output, Z = 0.4 V | worst of Y = 0, +-FS Z/2.4 V, +-FS Z/1.2 V, Vx = +FS Z/1.2 V | | 155 kHz (ss_hot) | printed | extracted |
+| Smallest Z with 300 kHz | the same, Z from 0.4 to 1.2 V | | 1.10 V (ss_hot) | printed | extracted |
+| Start-up at Z = 0.4 V | X = Y = +FS Z/1.2 V, from VDD at 90% or EN | 37.1 us | 50.8 us (ss_cold) | printed | extracted |
+| Feedthrough at Z = 0.4 V, 3 sigma | X or Y at +-FS/3, 30 samples (`make mcz`) | | +3.83% of FS (tt) | printed | extracted |
+| Reference THD at Z = 0.4 V | Y = +FS Z/1.2 V, X a rectified 50 Hz sine of FS Z/1.2 V | 0.262% | 0.304% (ss_cold) | | model |
 
 The stretch rows of the divider (bandwidth and start-up at Z = 0.4 V) and the feedthrough at
 Z = 0.4 V are printed against the multiplier's limits. The specification sets none for the divider,

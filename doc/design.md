@@ -91,9 +91,9 @@ I_U / 5 = 1.92 uA, and I_U = 9.6 uA.
 | R_L | 6 R_U | (I_EE / 2 + I_B) R_L = 1.44 V common mode, I_EE m_x m_y / 2 = 6.7 uA a side at full scale gives +-0.5 V |
 | PK branch | 3.8 uA | one unit into an NMOS mirror, RKB (4 x 362 um) and two PMOS diodes |
 
-The supply current at tt is @IDD@ uA against the 300 uA limit, with the Z converter and the level
-fill, Z tied to VREF (idd testbench, extracted core, @RUN@). Before the divider mode it was
-282.0 uA.
+The supply current at tt is 291.5 uA against the 300 uA limit, with the Z converter and the level
+fill, Z tied to VREF (idd testbench, extracted core, `signoff run signoff/nowlan_quad.toml` of
+2026-12-25). Before the divider mode it was 282.0 uA.
 
 ## Supply budget
 
@@ -122,7 +122,7 @@ Every branch drawn from VDD at tt with the inputs at zero, in units u = 1.92 uA:
 | out | fold inputs, I_EE / 2 + I_B a side | 38.4 | Y | quad drains; I_B keeps the weak quad source fast |
 | out | fold outputs into R_L | 38.4 | Y | output and its common mode, (I_EE / 2 + I_B) R_L = 1.44 V |
 | out | cascode bias PK, 2 u | 3.8 | both | fold cascode headroom at ss_cold |
-| | sum of design values | 293.6 | | idd testbench: @IDD@ uA |
+| | sum of design values | 293.6 | | idd testbench: 291.5 uA |
 
 The X path draws 63.4 uA (82.1 uA before), the Y path 113.3 uA (82.1 uA before), the fold 80.6 uA,
 of which 53.8 uA carry I_EE and 23.0 uA carry I_B, and the bias cell 21.1 uA (28.7 uA before, the
@@ -191,8 +191,8 @@ mismatch section below.
 Start-up. The precharge shorts each diode pair until C_T crosses the inverter threshold, about
 3.5 us after the bias settles. The X gates (quad and X diodes, 24,000 um2 a side instead of
 32,000) now charge on 2 I_O = 19.2 uA instead of 38.4 uA, and after the release the weak X diode
-settles with its own pole. The start-up row's worst is 18.9 us at ss_hot and 18.3 us at ss_cold
-(limit 20 us). C_T at 26 x 26 um gave 19.7 us at ss_cold and at 40 x 40 um 21.0 us at ss_hot
+settles with its own pole. The start-up row's worst was 18.9 us at ss_hot and 18.3 us at ss_cold
+before the divider mode (limit 20 us). C_T at 26 x 26 um gave 19.7 us at ss_cold and at 40 x 40 um 21.0 us at ss_hot
 (startup testbench on copies of the project, extracted core), so C_T stays at 32 x 32 um.
 
 Density. The X diodes run at the quad's density at Y = 0 (W/L 2,000 at 9.6 uA), so their slope
@@ -232,8 +232,8 @@ levels).
 The Y-sweep testbench (`benches/ysweep.sp`) sweeps Y from -FS to +FS at X = +FS, -FS and +FS/2. The
 gain at Y = +-a is (V(a) - V(-a)) / (ideal(a) - ideal(-a)) - 1, free of the output offset, and the Y
 nonlinearity is the worst deviation from the best-fit line over Y. Before the allocation, the Y
-diodes ran at twice the lower pair's density, and the gain sagged at small Y (Y sweep of the sign-off
-dc deck at X = +FS, extracted core):
+diodes ran at twice the lower pair's density, and the gain sagged at small Y (Y sweep of the
+sign-off dc deck at X = +FS, extracted core):
 
 | Corner | Y = +-FS/10 | +-FS/2 | +-FS | Y nonlinearity |
 |---|---|---|---|---|
@@ -241,7 +241,7 @@ dc deck at X = +FS, extracted core):
 | ss_hot, before | -3.78% | -3.40% | -2.11% | 0.68% of FS |
 | ss_cold, before | -3.85% | -3.58% | -2.62% | 0.51% of FS |
 | tt, after | -1.92% | -1.89% | -1.79% | 0.044% of FS |
-| ss_hot, after | -2.47% | -2.42% | -2.26% | 0.075% of FS |
+| ss_hot, after | -2.45% | -2.40% | -2.24% | 0.075% of FS |
 | ss_cold, after | -1.76% | -1.74% | -1.68% | 0.026% of FS |
 | ff_cold, after | -1.71% | -1.69% | -1.64% | 0.022% of FS |
 
@@ -252,24 +252,30 @@ judge it at every corner.
 
 ## Mismatch
 
-The sign-off's feedthrough row takes 30 fixed-seed samples at tt: 2.41% of FS, 3 sigma of the
+The sign-off's feedthrough row takes 30 fixed-seed samples at tt: 2.74% of FS, 3 sigma of the
 signed worst of the four points (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted
-core). `make mc200` repeats it with 200 samples: 2.43% of FS at tt and -2.88% of FS at ss_cold
-(`doc/mismatch.md`, extracted core). Before the allocation the same runs gave -2.24% and -2.61%.
-The ss_cold figure keeps 0.12% of FS of margin, the least of any row, as the offset budget above
-predicts for -40 C.
+core). It was 2.41% before the divider mode. The Z converter and the level fill carry no offset to
+these points with Z tied to VREF, but their devices take mismatch draws of their own, so every
+sample of the fixed-seed set is new. A sigma from 30 samples scatters by about 13%.
+`make mc200` repeats it with 200 samples: 2.46% of FS at tt and 2.95% of FS at ss_cold
+(`doc/mismatch.md`, extracted core), against 2.43% and -2.88% before the divider mode and -2.24% and
+-2.61% before the allocation. The ss_cold figure keeps 0.05% of FS of margin, the least of any row,
+as the offset budget above predicts for -40 C. It is a record outside CI, whose row is judged on 30
+samples at tt.
 
 ## Start-up
 
 EN low holds PB and PC at VDD and the OTA output and NC at VSS. When EN rises (or the supply ramps
-with EN tied high), a start-up device pulls PB and PC until the bias loop conducts. A timer capacitor
-C_T (about 2 pF to VDD) is reset to VDD while EN is low and is discharged by a copy of the tail
-reference, so it starts only once the tail sink is on. Until C_T crosses the inverter threshold,
-each diode pair is shorted, so both gates of a pair charge on 2 I_O and start from x = y = 0. After
-the release the weak diode of each pair settles with its own pole, which for X at +FS is the
-slowest part. The startup row's worst is 18.9 us at ss_hot, 18.3 us at ss_cold and 15.4 us at tt
-(`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core). The startup testbench
-judges OUTP, OUTN and their difference, each within 10 mV of its final value.
+with EN tied high), a start-up device pulls PB and PC until the bias loop conducts. A timer
+capacitor C_T (about 2 pF to VDD) is reset to VDD while EN is low and is discharged by a copy of the
+tail reference, so it starts only once the tail sink is on. Until C_T crosses the inverter
+threshold, each diode pair is shorted, so both gates of a pair charge on 2 I_O and start from x = y
+= 0. After the release the weak diode of each pair settles with its own pole, which for X at +FS is
+the slowest part. The startup row's worst is 17.3 us at ss_hot, 15.5 us at ss_cold and 13.8 us at
+tt (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core), against 18.9, 18.3 and
+15.4 us before the divider mode. The gain was not traced node by node. PBZ settles after PB, so the
+fill mirrors can carry current into SX, SY and the shorted X pair during the first microseconds. The startup testbench judges
+OUTP, OUTN and their difference, each within 10 mV of its final value.
 
 ## Fold cascodes
 
@@ -301,26 +307,27 @@ scale then never exceeds the multiplier's, and the output spans +-1 V at every Z
 | I_EE, I_B, fold, NC, output common mode | unchanged | PB |
 | level fill into SX and SY | 10 u and 28 u times (0.94 - Z / Vref), none at Z = Vref | levels: PBZ unit against 0.94 units on Vref |
 
-The diode pairs carry I_O into R_SX and R_SY, so without the fill their sources fell to a third at
-Z = 0.4 V and the tail and I_B sinks left saturation (`doc/notes/divider-levels.md`). The fill
-holds V_SX and V_SY within about 11% of their levels at Z = Vref. During the precharge the X part
-of the fill goes into the shorted X pair instead, which reaches SX through the diodes, so the X gates
+The diode pairs carry I_O into R_SX and R_SY, so without the fill their sources fell to a third at Z
+= 0.4 V and the tail and I_B sinks left saturation (`doc/notes/divider-levels.md`). The fill holds
+V_SX and V_SY within about 11% of their levels at Z = Vref. During the precharge the X part of the
+fill goes into the shorted X pair instead, which reaches SX through the diodes, so the X gates
 charge on about 2 I_O of Z = Vref at every Z (`doc/notes/divider-startup.md`).
 
 The Z converter copies the bias cell's loop with one unit in each OTA stage and a two-unit master,
-so it draws 7.7 uA. Its loop has @ZOTA@ of phase margin at worst, at Z = 1.2 and 0.4 V
-(row z_loop_phase_margin, @RUN@). The follower loops of the transconductors run on a third of their
-current at Z = 0.4 V. A loop-gain run of an exploration netlist at Z = 0.4 V (schematic core,
-outside the project) gave 59.1 to 62.7 degrees over the corners at inputs of -FS/3, 0 and +FS/3,
-above the 57.6 degrees that the fvf row finds at Z = Vref.
+so it draws 7.7 uA. Its loop keeps 74.1 degrees of phase margin at worst (ss_hot), at Z = 1.2 and
+0.4 V (row z_loop_phase_margin, `signoff run signoff/divider.toml` of 2026-12-25). The follower
+loops of the transconductors run on a third of their current at Z = 0.4 V. A loop-gain run of an
+exploration netlist at Z = 0.4 V (schematic core, outside the project) gave 59.1 to 62.7 degrees
+over the corners at inputs of -FS/3, 0 and +FS/3, above the 57.6 degrees that the fvf row finds at Z
+= Vref.
 
-Density. At Z = 0.4 V each diode pair runs at a third of the density of the pair it drives, and
-n of the kit's device falls with density, so both diode pairs gain slope against their pairs. The
-gm/ID sweep of `make gmid` (`doc/gmid.md`) budgets this: the slope matches move by +0.3% to +1.4%
-(X) and +2.0% to +2.8% (Y), and the core's own nonlinearity by about 0.4% of FS. The X diodes and the
-quad sit deep in weak inversion at Z = 1.2 V (IC up to 0.013). The Y diodes and the lower pair run
-at IC 0.08 to 0.13, the edge of weak inversion, so the Y pair takes the larger share. The model
-bench's block fits agree:
+Density. At Z = 0.4 V each diode pair runs at a third of the density of the pair it drives, and n of
+the kit's device falls with density, so both diode pairs gain slope against their pairs. The gm/ID
+sweep of `make gmid` (`doc/gmid.md`) budgets this: the slope matches move by +0.3% to +1.4% (X) and
++2.0% to +2.8% (Y), and the core's own nonlinearity by about 0.4% of FS. The X diodes and the quad
+sit deep in weak inversion at Z = 1.2 V (IC up to 0.013). The Y diodes and the lower pair run at IC
+0.08 to 0.13, the edge of weak inversion, so the Y pair takes the larger share. The model bench's
+block fits agree:
 
 | Corner | x_slope_match, Z = Vref | Z = 0.4 V | y_slope_match, Z = Vref | Z = 0.4 V |
 |---|---|---|---|---|
@@ -330,22 +337,38 @@ bench's block fits agree:
 | ff_cold | +1.14% | +2.06% | -0.45% | +2.01% |
 
 The divider benches sweep X at Y = +-FS Z / 1.2 V and +-FS Z / 2.4 V at each Z and fit one slope
-against 1.2 Vx Vy Vref / Z^2 (`benches/divider.sp` for Z = 0.6, 0.8 and 1.2 V, `benches/divider_low.sp`
-for Z = 0.4 V):
+against 1.2 Vx Vy Vref / Z^2 (`benches/divider.sp` for Z = 0.6, 0.8 and 1.2 V,
+`benches/divider_low.sp` for Z = 0.4 V):
 
-@DIVTABLE@
+| Corner | Gain error at Z = 0.4, 0.6, 0.8, 1.2 V | Nonlinearity at Z = 0.4, 0.6, 0.8, 1.2 V (% of FS) |
+|---|---|---|
+| tt | -0.90%, -1.05%, -1.32%, -1.57% | 0.62, 0.49, 0.39, 0.23 |
+| ss_hot | -2.99%, -2.34%, -2.22%, -2.14% | 0.46, 0.35, 0.26, 0.13 |
+| ss_cold | +0.37%, -0.30%, -0.83%, -1.41% | 0.68, 0.54, 0.43, 0.27 |
+| ff_cold | -1.78%, -1.53%, -1.46%, -1.31% | 0.69, 0.57, 0.48, 0.34 |
+
+Figures from `signoff run signoff/divider.toml` of 2026-12-25, extracted core. The gain stays within
++-4% at every Z, and the nonlinearity within 1% of FS (rows divider_gain and divider_nonlinearity
+for Z = 0.6 to 1.2 V, divider_gain_z04 and divider_nonlinearity_z04 for Z = 0.4 V). The nonlinearity
+rises by about 0.4% of FS from Z = 1.2 to 0.4 V at every corner, as the gm/ID budget predicts for
+the core. The gain moves by -0.85% (ss_hot) to +1.78% (ss_cold) from Z = 1.2 to 0.4 V, not as the
+core's share in the budget (+1.2% to +2.8%), so the other blocks that follow Z, the transconductors
+and the Z converter, move it too. They were not traced block by block. The least margin is at
+ss_hot, Z = 0.4 V, where the gain error reaches -2.99%.
 
 The bandwidth and the start-up of the divider are its own figures, printed beside the multiplier's
 rows as stretch rows of the project. At Z = 0.4 V every weak side of the Y path runs on a third of
-its current, and the worst-Y bandwidth at ss_hot falls to @ZAC04@ kHz; 300 kHz is kept from
-Z = @ZMIN@ V up (zac, @RUN@). Start-up at Z = 0.4 V with X = Y = +FS Z / 1.2 V takes @ZST@ at worst
-(zstartup, same run), set by the weak X diode's settling on a third of its current. The feedthrough
-at Z = 0.4 V over 30 samples at tt is recorded by `make mcz` in `doc/mismatch.md`: @MCZ@. The
-specification sets no divider limit for these three, and `signoff/pending` lists them against the
-multiplier's.
+its current, and the worst-Y bandwidth at ss_hot falls to 155 kHz. It is 208, 249, 284 and 316 kHz
+at Z = 0.6, 0.8, 1.0 and 1.2 V, so 300 kHz is kept from Z = 1.10 V up (zac, same run). Start-up at Z
+= 0.4 V with X = Y = +FS Z / 1.2 V takes 50.8 us at worst, at ss_cold after the supply ramp, and 34
+to 37 us at the other corners (zstartup, same run), set by the weak X diode's settling on a third of
+its current. The feedthrough at Z = 0.4 V over 30 samples at tt is recorded by `make mcz` in
+`doc/mismatch.md`: 3 sigma is +3.83% of FS (`make mcz` of 2026-12-25, extracted core), against the multiplier's 3% at FS. The specification sets no divider limit for these three, and
+`signoff/pending` lists them against the multiplier's.
 
-The planted fault `tests/faults/x_on_vref.patch` leaves the X transconductor on PB. Every locked
-row still holds with Z tied to VREF, and divider_gain_z04 catches it at every corner (@FAULT@).
+The planted fault `tests/faults/x_on_vref.patch` leaves the X transconductor on PB. Every locked row
+still holds with Z tied to VREF, and divider_gain_z04 catches it at every corner (the fault run of
+`signoff run signoff/divider.toml` of 2026-12-25).
 
 ## Line-cycle model
 
@@ -375,7 +398,7 @@ the whole multiplier's DC sweep at Y = +FS for the agreement row.
 | R_DEG, rho | `resistors.sp`: the res_high_po strings at their working voltages | 125.6 kohm, 0.6000 |
 | output noise density | `noise.sp`: .noise of the whole multiplier at Vx = +1 V, Vy = 0 | 0.63 uV/rtHz at 1 kHz |
 
-Figures from @RUN@, extracted core. The lower pair's
+Figures from `signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core. The lower pair's
 drains sit at the quad source levels, which part by about 65 mV at Y = +-FS, and at L = 4 um the
 heavy device loses current to its lower drain voltage. The core deck therefore lets the quad carry
 each lower drain, and the fitted n_L includes that effect; with the drains held at one level the

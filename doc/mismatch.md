@@ -1,4 +1,4 @@
-# Mismatch runs of 200 samples
+# Mismatch runs
 
 Written by `make mc200` on 2026-12-25, with the extracted core. The sign-off holds the
 feedthrough to 3 sigma of 30 samples at tt. These runs repeat the mc testbench with 200 fixed-seed
@@ -8,15 +8,15 @@ samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh
 
 `signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200` printed:
 
-    mc tt mismatch: feedthrough_pct=-1.6228..1.8174(sigma 0.809)
-    row feedthrough, met on the schematic: 2.433038 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.4187 to 2.433
+    mc tt mismatch: feedthrough_pct=-1.673..1.9032(sigma 0.807)
+    row feedthrough, met on the schematic: 2.462973 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.3811 to 2.463
 
 ## ss_cold
 
 `signoff sim signoff/nowlan_quad.toml mc --corner ss_cold --samples 200` printed:
 
-    mc ss_cold mismatch: feedthrough_pct=-1.9378..2.1029(sigma 0.96)
-    row feedthrough, met on the schematic: -2.881412 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.8814 to 2.8806
+    mc ss_cold mismatch: feedthrough_pct=-2.0481..2.3345(sigma 0.971)
+    row feedthrough, met on the schematic: 2.953804 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.8695 to 2.9538
 
 ## Divider feedthrough at Z = 0.4 V
 
@@ -27,7 +27,7 @@ given in percent of the 1 V full scale, as in the multiplier's feedthrough row.
 
 Written by `make mcz` on 2026-12-25, with the extracted core. It ran 30 fixed-seed mismatch samples at tt:
 
-    signoff sim signoff/nowlan_quad.toml mcz --corner tt --samples 30 --out build/mismatch/z04 -j 3
+    signoff sim signoff/divider.toml mcz --corner tt --samples 30 --out build/mismatch/z04
 
 The 3 sigma figure is the sign-off's 3sigma statistic. Of the mean plus and minus 3 sample sigmas,
 it is the end farthest from zero, with its sign.
@@ -35,9 +35,9 @@ it is the end farthest from zero, with its sign.
 | Figure | Value |
 |---|---|
 | Samples | 30 |
-| Mean | -0.356 % of FS |
-| Sigma | 1.191 % of FS |
-| 3 sigma | -3.929 % of FS |
+| Mean | 0.056 % of FS |
+| Sigma | 1.257 % of FS |
+| 3 sigma | 3.826 % of FS |
 | Worst point | X = -FS/3, Y = 0 |
 
 The table below gives each point on its own, in percent of FS. The worst point is the one whose
@@ -46,10 +46,10 @@ counts the samples in which the point gave the output farthest from zero.
 
 | Point | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Worst in samples |
 |---|---|---|---|---|---|
-| X = +FS/3, Y = 0 | 0.032 | 0.828 | -2.451 | 2.514 | 7 of 30 |
-| X = -FS/3, Y = 0 | -0.175 | 0.866 | -2.772 | 2.422 | 8 of 30 |
-| Y = +FS/3, X = 0 | -0.274 | 0.695 | -2.360 | 1.813 | 9 of 30 |
-| Y = -FS/3, X = 0 | 0.144 | 0.815 | -2.303 | 2.590 | 6 of 30 |
+| X = +FS/3, Y = 0 | 0.153 | 0.782 | -2.194 | 2.499 | 5 of 30 |
+| X = -FS/3, Y = 0 | -0.054 | 0.898 | -2.748 | 2.640 | 10 of 30 |
+| Y = +FS/3, X = 0 | -0.152 | 0.733 | -2.350 | 2.046 | 7 of 30 |
+| Y = -FS/3, X = 0 | 0.265 | 0.780 | -2.075 | 2.605 | 8 of 30 |
 
 The 3 sigma figure reaches farther than any point on its own. Each sample's figure is the output
 farthest from zero of its four points, so the figures fall on both sides of zero and their sigma
@@ -59,5 +59,5 @@ The specification sets no limit for the divider's feedthrough. The figure is com
 multiplier's feedthrough row, 3 sigma of 30 samples at tt within +-3 % of FS, and it is outside
 that limit.
 
-The mcz testbench has no row, so `signoff run` leaves it out and CI does not run it. Note that
-`make mc200` rewrites this file without this section, so run `make mcz` after it.
+The mcz testbench has no row, so `signoff run` leaves it out and CI does not run it. `make mc200`
+rewrites the sections above and keeps this one.
