@@ -159,11 +159,14 @@ the model with the whole multiplier. `model/corners/` holds these files from the
 copied by `make parameters`, so the model runs on a fresh clone.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
-and the kit, runs `make sim` on the clean checkout and then calls `make test`. The last whole CI
-run, on a clean clone with an empty HOME and the locked limits beside it (2026-12-25), took 13.6
-minutes on 8 cores: `make sim` 96 s and `make test` 718 s, with SIGNOFF PASS on both
-configurations. Nearly all of it is the two sign-off runs. The dc, ysweep and psr decks solve with
-KLU, which shortens the longest runs by about a fifth.
+and the kit, runs `make sim` on the clean checkout and then calls `make test`, which runs the three
+sign-off configurations side by side. The last whole CI run, on a clean clone with an empty HOME and
+the locked limits beside it (2026-12-25), took 13.6 minutes on 8 cores: `make sim` 101 s and
+`make test` 711 s, with SIGNOFF PASS on all three configurations. Nearly all of it is the sign-off
+runs, about 77 CPU minutes. Under the kit's HSPICE compatibility every point of a DC sweep falls
+back to gmin stepping, so the dc, ysweep, psr and divider decks solve with KLU, stop Newton after 12
+iterations and start the operating point in gmin stepping (noopiter), which gives the same figures
+in under half the time.
 
 ## Documents
 
