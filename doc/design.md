@@ -313,6 +313,10 @@ V_SX and V_SY within about 11% of their levels at Z = Vref. During the precharge
 fill goes into the shorted X pair instead, which reaches SX through the diodes, so the X gates
 charge on about 2 I_O of Z = Vref at every Z (`doc/notes/divider-startup.md`).
 
+The zconv block testbench (`benches/blocks/zconv_tb.sp`) compares a PBZ unit with Z / Vref times a
+PB unit: it tracks within 0.29% at Z = 0.4 V at tt and within 1.04% over the corner crossings
+(`make blocks`, `doc/crossings.md`, schematic).
+
 The Z converter copies the bias cell's loop with one unit in each OTA stage and a two-unit master,
 so it draws 7.7 uA. Its loop keeps 74.1 degrees of phase margin at worst (ss_hot), at Z = 1.2 and
 0.4 V (row z_loop_phase_margin, `signoff run signoff/divider.toml` of 2026-12-25). The follower
