@@ -27,6 +27,15 @@ def dc_family(folder, gain=1.0, vds=0.4, cascode=(1.1, 0.9)):
               np.full_like(x, vds + 0.3), np.full_like(x, cascode[0]), np.full_like(x, cascode[1]))
 
 
+def assert_garbled_fails(path, row, fields, judge):
+    """A letter in one number of a row, then the row cut to fields, must each fail judge."""
+    lines = path.read_text().splitlines()
+    for garbled in (lines[row].replace("e", "x", 1), " ".join(lines[row].split()[:fields])):
+        path.write_text("\n".join(lines[:row] + [garbled] + lines[row + 1:]) + "\n")
+        with pytest.raises(post.DataError):
+            judge(path.parent)
+
+
 def figures(capsys):
     result = {}
     for line in capsys.readouterr().out.splitlines():
@@ -115,11 +124,11 @@ def test_tran_known(tmp_path, capsys):
     assert figures(capsys)["product_error_pct"] == pytest.approx(1.0)
 
 
-def startup_files(folder, late=None, final=(1.9, 0.9)):
-    """Write the four cases, each signal 0.5 V below its final value until its own delay."""
+def startup_files(folder, late=None, final=(1.9, 0.9), cases=None, stop=100e-6):
+    """Write the cases, each signal 0.5 V below its final value until its own delay."""
     late = late or {}
-    t = np.linspace(0, 100e-6, 5001)
-    for case, start in post.STARTUP_CASES.items():
+    t = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
+    for case, start in (cases or post.STARTUP_CASES).items():
         delays = late.get(case, (1e-6, 1e-6, 1e-6))
         signals = []
         for delay, value in zip(delays, (final[0], final[1], final[0] - final[1])):
@@ -178,12 +187,7 @@ def test_startup_missing_case(tmp_path):
 
 def test_startup_garbled(tmp_path):
     startup_files(tmp_path)
-    path = tmp_path / "startup_ramp0.txt"
-    lines = path.read_text().splitlines()
-    for garbled in (lines[100].replace("e", "x", 1), " ".join(lines[100].split()[:4])):
-        path.write_text("\n".join(lines[:100] + [garbled] + lines[101:]) + "\n")
-        with pytest.raises(post.DataError):
-            post.startup(tmp_path)
+    assert_garbled_fails(tmp_path / "startup_ramp0.txt", 100, 4, post.startup)
 
 
 def test_startup_time_axes_differ(tmp_path):
@@ -315,12 +319,7 @@ def test_ysweep_missing_table(tmp_path):
 
 def test_ysweep_garbled(tmp_path):
     ysweep_family(tmp_path)
-    path = tmp_path / "ysweep_-1"
-    lines = path.read_text().splitlines()
-    for garbled in (lines[20].replace("e", "x", 1), " ".join(lines[20].split()[:6])):
-        path.write_text("\n".join(lines[:20] + [garbled] + lines[21:]) + "\n")
-        with pytest.raises(post.DataError):
-            post.ysweep(tmp_path)
+    assert_garbled_fails(tmp_path / "ysweep_-1", 20, 6, post.ysweep)
 
 
 @pytest.mark.parametrize("low, high", [(-1.05, 0.95), (-0.95, 1.05)])
@@ -421,12 +420,7 @@ def test_divider_missing_sweep(tmp_path):
 
 def test_divider_garbled(tmp_path):
     divider_family(tmp_path)
-    path = tmp_path / "divider_0.4_1"
-    lines = path.read_text().splitlines()
-    for garbled in (lines[5].replace("e", "x", 1), " ".join(lines[5].split()[:8])):
-        path.write_text("\n".join(lines[:5] + [garbled] + lines[6:]) + "\n")
-        with pytest.raises(post.DataError):
-            post.divider_low(tmp_path)
+    assert_garbled_fails(tmp_path / "divider_0.4_1", 5, 8, post.divider_low)
 
 
 def test_divider_wrong_z(tmp_path):
@@ -508,11 +502,8 @@ def test_lowest_passing():
 
 def test_zstartup_known_and_separate_from_startup(tmp_path, capsys):
     startup_files(tmp_path)
-    for case, delay in (("rampz", 30e-6), ("enz", 45e-6)):
-        t = np.linspace(0, 200e-6, 2001)
-        start = post.ZSTARTUP_CASES[case]
-        signals = [np.where(t < start + delay, value - 0.5, value) for value in (1.9, 0.9, 1.0)]
-        write(tmp_path / f"startup_{case}.txt", t, *signals)
+    startup_files(tmp_path, {"rampz": (30e-6, 2e-6, 2e-6), "enz": (1e-6, 45e-6, 1e-6)},
+                  cases=post.ZSTARTUP_CASES, stop=150e-6)
     post.zstartup(tmp_path)
     got = figures(capsys)
     assert got["settle_rampz_us"] == pytest.approx(30.0, abs=0.2)

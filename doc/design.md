@@ -188,12 +188,12 @@ degeneration in two parallel resistors, Y sinks of twice the area. A lower pair 
 X diodes of half area cost about 0.1% of FS of sigma at each point. Run figures are in the
 mismatch section below.
 
-Start-up. The precharge shorts each diode pair until C_T crosses the inverter threshold, about
-3.5 us after the bias settles. The X gates (quad and X diodes, 24,000 um2 a side instead of
-32,000) now charge on 2 I_O = 19.2 uA instead of 38.4 uA, and after the release the weak X diode
-settles with its own pole. The start-up row's worst was 18.9 us at ss_hot and 18.3 us at ss_cold
-before the divider mode (limit 20 us). C_T at 26 x 26 um gave 19.7 us at ss_cold and at 40 x 40 um 21.0 us at ss_hot
-(startup testbench on copies of the project, extracted core), so C_T stays at 32 x 32 um.
+Start-up. The precharge shorts each diode pair until C_T crosses the inverter threshold, about 3.5
+us after the bias settles. The X gates (quad and X diodes, 24,000 um2 a side instead of 32,000) now
+charge on 2 I_O = 19.2 uA instead of 38.4 uA, and after the release the weak X diode settles with
+its own pole. The start-up row's worst was 18.9 us at ss_hot and 18.3 us at ss_cold before the
+divider mode (limit 20 us). C_T at 26 x 26 um gave 19.7 us at ss_cold and at 40 x 40 um 21.0 us at
+ss_hot (startup testbench on copies of the project, extracted core), so C_T stays at 32 x 32 um.
 
 Density. The X diodes run at the quad's density at Y = 0 (W/L 2,000 at 9.6 uA), so their slope
 factor lies 0.5% to 1.2% above the quad's (x_slope_match). At Y = +-FS the quad pairs run at 1.4 and
@@ -271,11 +271,11 @@ capacitor C_T (about 2 pF to VDD) is reset to VDD while EN is low and is dischar
 tail reference, so it starts only once the tail sink is on. Until C_T crosses the inverter
 threshold, each diode pair is shorted, so both gates of a pair charge on 2 I_O and start from x = y
 = 0. After the release the weak diode of each pair settles with its own pole, which for X at +FS is
-the slowest part. The startup row's worst is 17.3 us at ss_hot, 15.5 us at ss_cold and 13.8 us at
-tt (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core), against 18.9, 18.3 and
-15.4 us before the divider mode. The gain was not traced node by node. PBZ settles after PB, so the
-fill mirrors can carry current into SX, SY and the shorted X pair during the first microseconds. The startup testbench judges
-OUTP, OUTN and their difference, each within 10 mV of its final value.
+the slowest part. The startup row's worst is 17.3 us at ss_hot, 15.5 us at ss_cold and 13.8 us at tt
+(`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core), against 18.9, 18.3 and 15.4
+us before the divider mode. The gain was not traced node by node. PBZ settles after PB, so the fill
+mirrors can carry current into SX, SY and the shorted X pair during the first microseconds. The
+startup testbench judges OUTP, OUTN and their difference, each within 10 mV of its final value.
 
 ## Fold cascodes
 
@@ -327,11 +327,12 @@ over the corners at inputs of -FS/3, 0 and +FS/3, above the 57.6 degrees that th
 
 Density. At Z = 0.4 V each diode pair runs at a third of the density of the pair it drives, and n of
 the kit's device falls with density, so both diode pairs gain slope against their pairs. The gm/ID
-sweep of `make gmid` (`doc/gmid.md`) budgets this: the slope matches move by +0.3% to +1.4% (X) and
-+2.0% to +2.8% (Y), and the core's own nonlinearity by about 0.4% of FS. The X diodes and the quad
-sit deep in weak inversion at Z = 1.2 V (IC up to 0.013). The Y diodes and the lower pair run at IC
-0.08 to 0.13, the edge of weak inversion, so the Y pair takes the larger share. The model bench's
-block fits agree:
+sweep of `make gmid` of 2026-12-25 (single-device runs, `doc/gmid.md`) budgets this: the slope
+matches move by +0.3% to +1.4% (X) and +2.0% to +2.8% (Y), and the core's own nonlinearity by about
+0.4% of FS. The X diodes and the quad sit deep in weak inversion at Z = 1.2 V (IC up to 0.013). The
+Y diodes and the lower pair run at IC 0.08 to 0.13, the edge of weak inversion, so the Y pair takes
+the larger share. The model bench's block fits agree (bench model of `signoff run
+signoff/nowlan_quad.toml` of 2026-12-25, extracted core):
 
 | Corner | x_slope_match, Z = Vref | Z = 0.4 V | y_slope_match, Z = Vref | Z = 0.4 V |
 |---|---|---|---|---|
@@ -367,7 +368,8 @@ at Z = 0.6, 0.8, 1.0 and 1.2 V, so 300 kHz is kept from Z = 1.10 V up (zac, same
 = 0.4 V with X = Y = +FS Z / 1.2 V takes 50.8 us at worst, at ss_cold after the supply ramp, and 34
 to 37 us at the other corners (zstartup, same run), set by the weak X diode's settling on a third of
 its current. The feedthrough at Z = 0.4 V over 30 samples at tt is recorded by `make mcz` in
-`doc/mismatch.md`: 3 sigma is +3.83% of FS (`make mcz` of 2026-12-25, extracted core), against the multiplier's 3% at FS. The specification sets no divider limit for these three, and
+`doc/mismatch.md`: 3 sigma is +3.83% of FS (`make mcz` of 2026-12-25, extracted core), against the
+multiplier's 3% at FS. The specification sets no divider limit for these three, and
 `signoff/pending` lists them against the multiplier's.
 
 The planted fault `tests/faults/x_on_vref.patch` leaves the X transconductor on PB. Every locked row

@@ -5,3 +5,14 @@
   analysis opens a new plot. Values carried across analyses are kept in `set` variables.
 - A command bench's output is read for `name = number` lines, so the measurement scripts print
   progress without an equals sign.
+- A sweep whose stop is computed in the deck can lose its last point: `set` keeps six digits, so
+  ten steps of span / 10 end a hair past +span and ngspice drops that point. The divider decks
+  stop half a step past the end instead. The divider post caught it on its first run ("X does not
+  span"), and the bench then judged nothing.
+- Under the sign-off's ngbehavior=hsa every point of a DC sweep fails Newton and falls back to gmin
+  stepping, with the schematic core too, and a smaller step or looser tolerances do not change that.
+  `option itl2=12 noopiter` sends each point to gmin stepping sooner, which takes the sweep decks to
+  under half their time with the same figures (the first divider sweeps took 18 s each, which put
+  the clean-clone CI at 15.4 minutes).
+- The divider's X sweeps at 11 points read the nonlinearity about 14% lower than at 21 points
+  (0.54% against 0.62% of FS at Z = 0.4 V, tt), so they keep 21 points.
