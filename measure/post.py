@@ -215,8 +215,8 @@ def highest(values):
     return max(values)
 
 
-BENCHES = {"dc": dc, "ysweep": ysweep, "divider": divider, "divider_low": divider_low, "mc": mc, "ac": ac, "zac": zac, "psr": psr,
-           "tran": tran, "startup": startup, "zstartup": zstartup}
+BENCHES = {"dc": dc, "ysweep": ysweep, "divider": divider, "divider_low": divider_low, "mc": mc,
+           "ac": ac, "zac": zac, "psr": psr, "tran": tran, "startup": startup, "zstartup": zstartup}
 
 
 def main(argv):
