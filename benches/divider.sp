@@ -43,7 +43,7 @@ end
 * output against Z at X = Y = +FS / 3, for the datasheet
 alter vxd dc = 0.333333
 alter vyd dc = 0.333333
-dc vzs 0.4 1.2 0.05
+dc vzs 0.4 1.2 0.1
 let vx = v(xh.xp) - v(xh.xn)
 let vyin = v(xh.yp) - v(xh.yn)
 let vout = v(outp) - v(outn)

@@ -31,6 +31,8 @@ xgmy vdd 0 pbz pc inp inn ay by gm
 
 .control
 set num_threads=1
+* a short Newton and gmin stepping at once, as in the dc testbench; the results do not move
+option itl2=12 noopiter
 
 * sweep at Z = VREF over +-FS
 dc vd -1 1 0.05
