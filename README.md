@@ -10,9 +10,9 @@ a weak-inversion Gilbert quad with its lower pair, and folded by PMOS mirrors in
 res_high_po loads. Every current is a ratio of Vref/R_B, so the gain rests on resistor and mirror
 ratios alone. During start-up a timer in the levels cell shorts each diode pair until the bias has
 settled, so the large diode gates start from x = y = 0. A third input, Z, sets the transconductors'
-currents through a Z converter, so that the same circuit divides:
-V(OUTP) - V(OUTN) = 1.2 * Vx * Vy * Vref / Z^2 over Z = 0.4 to 1.2 V, the line feed-forward of a
-PFC controller. With Z tied to VREF it is the multiplier. A Python model of the same equations, with its parameters taken from block
+currents through a Z converter, so that the same circuit divides: V(OUTP) - V(OUTN) = 1.2 * Vx * Vy
+* Vref / Z^2 over Z = 0.4 to 1.2 V, the line feed-forward of a PFC controller. With Z tied to VREF
+it is the multiplier. A Python model of the same equations, with its parameters taken from block
 runs at each corner, gives the THD of the current reference over ten line cycles at both ends of the
 Z range.
 
@@ -161,12 +161,13 @@ copied by `make parameters`, so the model runs on a fresh clone.
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
 and the kit, runs `make sim` on the clean checkout and then calls `make test`, which runs the three
 sign-off configurations side by side. The last whole CI run, on a clean clone with an empty HOME and
-the locked limits beside it (2026-12-25), took 13.6 minutes on 8 cores: `make sim` 101 s and
-`make test` 711 s, with SIGNOFF PASS on all three configurations. Nearly all of it is the sign-off
-runs, about 77 CPU minutes. Under the kit's HSPICE compatibility every point of a DC sweep falls
-back to gmin stepping, so the dc, ysweep, psr and divider decks solve with KLU, stop Newton after 12
-iterations and start the operating point in gmin stepping (noopiter), which gives the same figures
-in under half the time.
+the locked limits beside it (2026-12-25), took 13.3 minutes on 8 cores: `make sim` 92 s and `make
+test` 705 s, with SIGNOFF PASS on all three configurations. Three clean-clone runs of this state and
+its last edits took 13.3 to 14.7 minutes, so about a minute is left under 15. Nearly all of it is
+the sign-off runs, about 77 CPU minutes. Under the kit's HSPICE compatibility every point of a DC
+sweep falls back to gmin stepping, so the dc, ysweep, psr and divider decks solve with KLU, stop
+Newton after 12 iterations and start the operating point in gmin stepping (noopiter), which gives
+the same figures in under half the time.
 
 ## Documents
 
