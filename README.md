@@ -13,8 +13,8 @@ settled, so the large diode gates start from x = y = 0. A third input, Z, sets t
 currents through a Z converter, so that the same circuit divides:
 V(OUTP) - V(OUTN) = 1.2 * Vx * Vy * Vref / Z^2 over Z = 0.4 to 1.2 V, the line feed-forward of a
 PFC controller. With Z tied to VREF it is the multiplier. A Python model of the same equations,
-with its parameters taken from block runs at each corner, gives the THD of the current reference over ten line cycles at both ends of the
-Z range.
+with its parameters taken from block runs at each corner, gives the THD of the current reference
+over ten line cycles at both ends of the Z range.
 
 ```
             VREF  EN       Z
