@@ -20,16 +20,18 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 	@! grep -n -E '\bnet[0-9]+\b' $@ || { echo "netlist of $* has unnamed nets"; rm -f $@; exit 1; }
 
-# the drawn core: the kit's devices placed and wired by layout/core.tcl in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/core.gds
+# drawn cells, each placed and wired by its own layout/CELL.tcl
+DRAWN := core
 
-build/layout/core.gds: layout/core.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
-	@test -s $@ || { echo "layout/core.tcl wrote no $@"; tail -20 build/layout/core.log; exit 1; }
-	@grep '^core:' build/layout/core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
 # main job: the product transient at the typical corner
 sim: netlist layout

@@ -2,7 +2,7 @@
 #
 # `make layout` runs it from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# and it writes build/layout/core.gds, with the .mag cells beside it.
+# and it writes build/layout/core.gds, with the .mag cells in build/layout/core/.
 #
 # Every transistor is drawn by the kit's generator, sky130::sky130_fd_pr__nfet_g5v0d10v5_draw.
 # Each pair sits in its own isolated p-well: a hole in the n-well over one deep n-well, ringed by a
@@ -31,7 +31,7 @@ set GROUPS {
 # tiers from top to bottom; the groups of a tier sit side by side. The X diodes lie between the two
 # halves of the quad that they drive, the lower pair under the Y diodes that drive it.
 set TIERS {{Q1} {X} {Q2} {Y} {L}}
-set OUT build/layout
+set OUT build/layout/core   ;# the .mag cells; the GDS goes one level up
 
 # ---- spacings (um) ------------------------------------------------------------------------------
 set MAX_PIECE_W 28.0 ;# widest piece: its middle finger within 15 um of the p-taps at its sides
@@ -91,7 +91,7 @@ proc label_at {text layer x1 y1 x2 y2} {
 # ---- the kit's devices: one cell for each kind of piece -----------------------------------------
 file mkdir $OUT
 cd $OUT
-foreach f [glob -nocomplain *.mag core.gds] { file delete $f }
+foreach f [glob -nocomplain *.mag ../core.gds] { file delete $f }
 proc device {L nf} {
     global FW cellw cellb
     set name "nfet_l[string map {. p} $L]_nf$nf"
@@ -318,5 +318,5 @@ select top cell
 set b [box values]
 puts "core: [format %.2f [magic::i2u [expr {[lindex $b 2] - [lindex $b 0]}]]] x [format %.2f [magic::i2u [expr {[lindex $b 3] - [lindex $b 1]}]]] um"
 save core
-gds write core.gds
+gds write ../core.gds
 quit -noprompt
