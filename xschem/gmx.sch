@@ -30,8 +30,6 @@ T {loop compensation,
 1.3 pF} 275 672 0 0 0.2 0.2 {}
 T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 666 0 0 0.2 0.2 {}
-T {n-well of MPFP,
-estimated area} 855 692 0 0 0.2 0.2 {}
 T {Mirror 1:1 to ION} 1440 -160 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 26 0 1 0.2 0.2 {}
@@ -66,8 +64,6 @@ T {loop compensation,
 1.3 pF} 275 1872 0 0 0.2 0.2 {}
 T {shunt, 2 to 18 uA,
 W/L 1.5 for matching} 531.25 1866 0 0 0.2 0.2 {}
-T {n-well of MPFN,
-estimated area} 855 1892 0 0 0.2 0.2 {}
 T {Mirror 1:1 to IOP} 1440 1040 0 0 0.4 0.4 {}
 T {600 um2
 for match} 1608.75 1226 0 1 0.2 0.2 {}
@@ -175,8 +171,6 @@ N 440 640 480 640 {}
 N 520 240 520 610 {}
 N 520 640 520 670 {}
 N 520 670 520 760 {}
-N 840 240 840 610 {}
-N 840 670 840 760 {}
 N 1510 160 1620 160 {}
 N 1920 160 2030 160 {}
 N 1660 0 1680 0 {}
@@ -281,8 +275,6 @@ N 440 1840 480 1840 {}
 N 520 1440 520 1810 {}
 N 520 1840 520 1870 {}
 N 520 1870 520 1960 {}
-N 840 1440 840 1810 {}
-N 840 1870 840 1960 {}
 N 1510 1360 1620 1360 {}
 N 1920 1360 2030 1360 {}
 N 1660 1200 1680 1200 {}
@@ -392,7 +384,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 640 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 640 0 0 {name=MNHP W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/diode.sym} 840 640 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 0 0 1 {name=MPMP W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 160 0 1 {name=MPKP W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -434,7 +425,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1840 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1840 0 0 {name=MNHN W=30 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/diode.sym} 840 1840 0 0 {name=DWN model=model__parasitic__diode_ps2dn area=240 perim=68 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1200 0 1 {name=MPMN W=50 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 1360 0 1 {name=MPKN W=50 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -622,18 +612,3 @@ C {lab_pin.sym} 3000 -30 0 1 {name=l301 lab=EMPH}
 C {lab_pin.sym} 3160 -30 0 1 {name=l302 lab=EOPH}
 C {lab_pin.sym} 3000 1170 0 1 {name=l304 lab=EMNH}
 C {lab_pin.sym} 3160 1170 0 1 {name=l305 lab=EONH}
-T {Cascode n-wells on their sources, estimated area} 3560 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 3600 -300 0 0 {name=DWGP model=model__parasitic__diode_ps2dn area=340 perim=120 spiceprefix=X}
-C {lab_pin.sym} 3600 -330 0 0 {name=l1401 lab=GP}
-C {lab_pin.sym} 3600 -270 0 0 {name=l1402 lab=VSS}
-C {sky130_fd_pr/diode.sym} 3760 -300 0 0 {name=DWOP model=model__parasitic__diode_ps2dn area=340 perim=120 spiceprefix=X}
-C {lab_pin.sym} 3760 -330 0 0 {name=l1403 lab=OP}
-C {lab_pin.sym} 3760 -270 0 0 {name=l1404 lab=VSS}
-C {lab_pin.sym} 3920 -270 0 0 {name=l1406 lab=VSS}
-C {sky130_fd_pr/diode.sym} 4080 -300 0 0 {name=DWGN model=model__parasitic__diode_ps2dn area=340 perim=120 spiceprefix=X}
-C {lab_pin.sym} 4080 -330 0 0 {name=l1407 lab=GN}
-C {lab_pin.sym} 4080 -270 0 0 {name=l1408 lab=VSS}
-C {sky130_fd_pr/diode.sym} 4240 -300 0 0 {name=DWON model=model__parasitic__diode_ps2dn area=340 perim=120 spiceprefix=X}
-C {lab_pin.sym} 4240 -330 0 0 {name=l1409 lab=ON}
-C {lab_pin.sym} 4240 -270 0 0 {name=l1410 lab=VSS}
-C {lab_pin.sym} 4400 -270 0 0 {name=l1412 lab=VSS}
