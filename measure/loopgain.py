@@ -1,8 +1,10 @@
 """Loop gain of a feedback loop inside a cell, by Tian's double injection.
 
-A copy of the cell is made with one device terminal cut from its net. A zero-volt source
-(V(B) - V(A) = vs) joins the terminal (B, loop input) to the net (A, driver side), and a
-zero-amp current source injects into A. The product netlist is never changed.
+A copy of the cell is made with device terminals cut from their net: one terminal of a named
+instance, or, where the cell may be an extraction whose devices are renumbered, the gates of every
+NMOS that a drain net and a gate net select. A zero-volt source (V(B) - V(A) = vs) joins the cut
+terminals (B, loop input) to the net (A, driver side), and a zero-amp current source injects into
+A. The product netlist is never changed.
 """
 
 import numpy as np
@@ -60,6 +62,50 @@ def break_loops(text, cell, breaks, new_name):
         words[terminal] = f"lb{number}_b"
         body[matches[0]] = " ".join(words)
         probes.append((net, number))
+    inserts = []
+    for net, number in probes:
+        inserts.append(f"vlb{number} lb{number}_b {net} dc 0 ac 0")
+        inserts.append(f"ilb{number} 0 {net} dc 0 ac 0")
+    body[-1:-1] = inserts
+    return "\n".join(body) + "\n", probes
+
+
+def nmos_terminals(words):
+    """Drain, gate, source of a MOS line whose model is an NMOS, or None."""
+    if len(words) < 6 or words[0][:1].lower() not in ("x", "m") or "nfet" not in words[5].lower():
+        return None
+    return words[1], words[2], words[3]
+
+
+def cut_gates(text, cell, cuts, new_name):
+    """Copy subcircuit cell as new_name with the gates of each (drain, gate) cut of NMOS cut.
+
+    Every NMOS whose gate is on the gate net and whose drain or source is on the drain net (an
+    extraction may swap them) has its gate moved to node lbk_b, one node for each cut. Returns
+    the new subcircuit text and the list of (gate net, probe index).
+    """
+    lines = join_lines(text)
+    start, end = find_subckt(lines, cell)
+    body = lines[start:end + 1]
+    header = body[0].split()
+    header[1] = new_name
+    body[0] = " ".join(header)
+    probes = []
+    for number, (drain, gate) in enumerate(cuts):
+        hits = 0
+        for index, line in enumerate(body):
+            words = line.split()
+            terminals = nmos_terminals(words)
+            if terminals is None:
+                continue
+            d, g, s = (net.lower() for net in terminals)
+            if g == gate.lower() and drain.lower() in (d, s):
+                words[2] = f"lb{number}_b"
+                body[index] = " ".join(words)
+                hits += 1
+        if hits == 0:
+            raise DataError(f"{cell}: no NMOS with drain {drain} and gate {gate}")
+        probes.append((gate, number))
     inserts = []
     for net, number in probes:
         inserts.append(f"vlb{number} lb{number}_b {net} dc 0 ac 0")
@@ -192,8 +238,10 @@ def main(argv=None):
     parser.add_argument("--path", required=True, help="hierarchy down to the top netlist, such as xh.xdut")
     parser.add_argument("--instance", action="append", required=True,
                         help="instance of the cell in the top, or INSTANCE=CELL for another cell")
-    parser.add_argument("--break", dest="breaks", action="append", required=True,
+    parser.add_argument("--break", dest="breaks", action="append", default=[],
                         help="INSTANCE:TERMINAL inside the cell, terminal counted from 1")
+    parser.add_argument("--cut", dest="cuts", action="append", default=[],
+                        help="DRAIN:GATE, the gates of every NMOS on those nets inside the cell")
     parser.add_argument("--point", action="append", default=[],
                         help="operating point as SOURCE=VALUE[,SOURCE=VALUE]")
     parser.add_argument("--sweep", default="dec 20 1 10G")
@@ -213,6 +261,14 @@ def main(argv=None):
         if not terminal.isdigit():
             raise DataError(f"break {item}: expected INSTANCE:TERMINAL")
         breaks.append((instance, int(terminal)))
+    cuts = []
+    for item in args.cuts:
+        drain, _, gate = item.partition(":")
+        if not drain or not gate:
+            raise DataError(f"cut {item}: expected DRAIN:GATE")
+        cuts.append((drain, gate))
+    if bool(breaks) == bool(cuts):
+        raise DataError("give either --break or --cut")
     points = []
     for item in args.point or [""]:
         pairs = [pair.split("=") for pair in item.split(",") if pair]
@@ -226,7 +282,10 @@ def main(argv=None):
     broken, loops = [], []
     for instance, cell in instance_cells(args.instance, args.cell):
         broken_name = f"{cell}_loopbreak"
-        text, probes = break_loops(cells, cell, breaks, broken_name)
+        if cuts:
+            text, probes = cut_gates(cells, cell, cuts, broken_name)
+        else:
+            text, probes = break_loops(cells, cell, breaks, broken_name)
         if text not in broken:
             broken.append(text)
         top = replace_instance_cell(top, instance, cell, broken_name)

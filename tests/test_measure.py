@@ -2,6 +2,7 @@
 
 import subprocess
 import textwrap
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -307,3 +308,71 @@ def test_instance_cells_garbled():
         loopgain.instance_cells(["xgmx="], "gm")
     with pytest.raises(loopgain.DataError):
         loopgain.instance_cells(["=gmx"], "gm")
+
+
+# loop cut by nets
+
+SCHEMATIC_FVF = """\
+.subckt gm VDD VSS PB PC INP INN IOP ION
+XMNHP SP DP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=30 nf=1 m=1
+XMNCP CP DP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=30 nf=1 m=1
+XMPFP DP INP SP SP sky130_fd_pr__pfet_g5v0d10v5 L=8 W=40 nf=1 m=1
+XMNHN SN DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=30 nf=1 m=1
+XMNCN CN DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=30 nf=1 m=1
+XRD1 SP SN VSS sky130_fd_pr__res_high_po_2p85 L=109 mult=1 m=1
+.ends
+"""
+
+# renumbered devices, drain and source swapped, the shunt in two fingers, wiring capacitors
+EXTRACTED_FVF = """\
+* gm, extracted by Magic
+.subckt gm VDD VSS PB PC INP INN IOP ION
+X0 VSS DP SP VSS sky130_fd_pr__nfet_g5v0d10v5 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=20
+X1 SP DP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=4.35 pd=30.58 as=4.35 ps=30.58 w=15 l=20
+X2 CP DP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=8.7 pd=60.58 as=8.7 ps=60.58 w=30 l=20
+X3 SP INP DP SP sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=40 l=8
+X4 VSS DN SN VSS sky130_fd_pr__nfet_g5v0d10v5 ad=8.7 pd=60.58 as=8.7 ps=60.58 w=30 l=20
+X5 CN DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=8.7 pd=60.58 as=8.7 ps=60.58 w=30 l=20
+Cw0 SP DP 1.2e-15
+Cw1 SP VSS 2.5e-13
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, fingers", [(SCHEMATIC_FVF, 1), (EXTRACTED_FVF, 2)])
+def test_cut_gates_finds_the_shunts_by_net(text, fingers):
+    cut, probes = loopgain.cut_gates(text, "gm", [("SP", "DP"), ("SN", "DN")], "gm_lb")
+    assert probes == [("DP", 0), ("DN", 1)]
+    lines = cut.splitlines()
+    assert lines[0].split()[1] == "gm_lb"
+    shunts_p = [line for line in lines if line.split()[2:3] == ["lb0_b"]]
+    shunts_n = [line for line in lines if line.split()[2:3] == ["lb1_b"]]
+    assert len(shunts_p) == fingers and len(shunts_n) == 1
+    assert all("SP" in line.split()[1:4:2] for line in shunts_p)
+
+    # the copies, the follower and the wiring keep their nets
+    copies = [line for line in lines if line.split()[1:3] in (["CP", "DP"], ["CN", "DN"])]
+    assert len(copies) == 2
+    assert sum(line.split()[2:3] == ["INP"] for line in lines) == 1
+    if text is EXTRACTED_FVF:
+        assert "Cw0 SP DP 1.2e-15" in lines
+    assert "vlb0 lb0_b DP dc 0 ac 0" in lines and "ilb1 0 DN dc 0 ac 0" in lines
+
+
+def test_cut_gates_rejects_a_missing_device():
+    with pytest.raises(loopgain.DataError):
+        loopgain.cut_gates(SCHEMATIC_FVF, "gm", [("SP", "DN")], "gm_lb")
+    with pytest.raises(loopgain.DataError):
+        loopgain.cut_gates(SCHEMATIC_FVF, "gmx", [("SP", "DP")], "gm_lb")
+    # a PMOS on the nets is no shunt
+    with pytest.raises(loopgain.DataError):
+        loopgain.cut_gates(SCHEMATIC_FVF, "gm", [("DP", "INP")], "gm_lb")
+
+
+def test_cut_gates_on_the_schematic():
+    # the drawn cells' schematics, as `make netlist` writes them
+    for cell in ("gm", "gmx"):
+        path = Path("build/xschem") / f"{cell}.spice"
+        assert path.is_file(), f"{path} missing: run make netlist"
+        _, probes = loopgain.cut_gates(path.read_text(), cell, [("SP", "DP"), ("SN", "DN")], f"{cell}_lb")
+        assert probes == [("DP", 0), ("DN", 1)]
