@@ -86,7 +86,7 @@ plots:
 # its printed feedthrough row instead.
 MISMATCH_CORNERS := tt ss_cold
 
-.PHONY: mc200 mcz crossings
+.PHONY: mc200 mcz linecycle crossings
 
 mc200: netlist layout
 	@mkdir -p build/mismatch
@@ -125,6 +125,26 @@ mcz: netlist layout
 	@cat build/mismatch/z04.txt
 	$(PYTHON) scripts/mismatch.py build/mismatch/z04 --bench mcz --corner tt --samples $(MCZ_SAMPLES) \
 	  --printed build/mismatch/z04.txt --command "$(MCZ_SIM)" --section build/mismatch/z04.md --doc doc/mismatch.md
+
+# line-current THD of one rectified cycle at tt and ss_cold beside the model's, in doc/datasheet.md
+# No row asks for the linecycle testbench, so CI never runs it.
+LINECYCLE_CORNERS := tt ss_cold
+
+linecycle: netlist layout
+	@mkdir -p build/linecycle
+	@for corner in $(LINECYCLE_CORNERS); do \
+	  echo "linecycle: one rectified cycle at $$corner"; \
+	  start=$$(date +%s); \
+	  signoff sim signoff/nowlan_quad.toml linecycle --corner $$corner --out build/linecycle/$$corner \
+	    > build/linecycle/$$corner.txt 2>&1 || \
+	    { cat build/linecycle/$$corner.txt; echo "linecycle: signoff sim failed at $$corner"; exit 1; }; \
+	  cat build/linecycle/$$corner.txt; \
+	  echo "linecycle: $$corner took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) -m measure.post linecycle build/linecycle/$$corner/spec/linecycle/$$corner \
+	    > build/linecycle/$$corner.figures || exit 1; \
+	  cat build/linecycle/$$corner.figures; \
+	done
+	$(PYTHON) scripts/linecycle.py build/linecycle --corners $(LINECYCLE_CORNERS) --parameters model/corners --doc doc/datasheet.md
 
 # block and dc benches at the corner crossings, recorded in doc/crossings.md
 CROSSINGS_OUT ?= build/crossings

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import linecycle as cycle
 from . import response, timing, transfer
 from .data import DataError, print_figure, read_table
 
@@ -28,6 +29,7 @@ DIVIDER_Y = ("1", "-1", "0.5", "-0.5")
 ZAC_Z = ("0.4", "0.6", "0.8", "1", "1.2")
 ZAC_Y = ("0", "0.5", "-0.5", "1", "-1")
 ZAC_LIMIT_KHZ = 300.0
+LINECYCLE_Y = 0.5
 
 
 def dc(folder):
@@ -171,6 +173,28 @@ def tran(folder):
     print_figure("product_error_pct", error)
 
 
+def linecycle(folder):
+    path = folder / "linecycle.txt"
+    rows = np.array(read_table(path, 8))
+    if not all(np.array_equal(rows[:, 0], rows[:, index]) for index in (2, 4, 6)):
+        raise DataError(f"{path}: signals do not share one time axis")
+    time, (vx, vy, vref, vout) = cycle.last_cycle(rows[:, 0], [rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7]])
+
+    # check the drive: X a rectified sine of FS from the cycle's start, Y and VREF steady
+    line = FULL_SCALE * np.abs(np.sin(2 * np.pi * cycle.LINE_HZ * time))
+    if np.max(np.abs(vx - line)) > 0.01 * FULL_SCALE:
+        raise DataError(f"{path}: X is not a rectified sine of FS over the last cycle")
+    if np.max(np.abs(vy - LINECYCLE_Y * FULL_SCALE)) > 0.01 * FULL_SCALE:
+        raise DataError(f"{path}: Y strays from {LINECYCLE_Y * FULL_SCALE:g} V")
+    if np.ptp(vref) > 1e-3 or np.min(vref) <= 0:
+        raise DataError(f"{path}: reference moved during the cycle")
+
+    gain, shape = cycle.shape_error(transfer.ideal_product(vx, vy, vref), vout)
+    print_figure("thd_pct", cycle.line_thd_pct(vout))
+    print_figure("shape_error_rms_pct", shape)
+    print_figure("gain_error_pct", gain)
+
+
 def startup(folder):
     worst = settle_cases(folder, STARTUP_CASES)
     print_figure("settle_us", highest(worst))
@@ -216,7 +240,8 @@ def highest(values):
 
 
 BENCHES = {"dc": dc, "ysweep": ysweep, "divider": divider, "divider_low": divider_low, "mc": mc,
-           "ac": ac, "zac": zac, "psr": psr, "tran": tran, "startup": startup, "zstartup": zstartup}
+           "ac": ac, "zac": zac, "psr": psr, "tran": tran, "linecycle": linecycle, "startup": startup,
+           "zstartup": zstartup}
 
 
 def main(argv):

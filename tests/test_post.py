@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import post
+from measure import linecycle, post
 
 
 def write(path, *columns):
@@ -516,3 +516,108 @@ def test_zstartup_known_and_separate_from_startup(tmp_path, capsys):
     (tmp_path / "startup_enz.txt").unlink()
     with pytest.raises(post.DataError, match="missing"):
         post.zstartup(tmp_path)
+
+
+def linecycle_file(path, harmonics=(), gain=1.0, offset=0.0, vy=0.5, first=90e-6, step=1e-6, shift=0.0):
+    """Write one rectified cycle after a settling span, at uneven steps no wider than step.
+
+    harmonics holds (order, fraction of the fundamental) of the line current, which the output
+    follows over the positive half of the line.
+    """
+    stop = 10.1e-3
+    start = stop - 0.5 / linecycle.LINE_HZ
+    steps = np.random.default_rng(1).uniform(0.3 * step, step, int(2 * stop / step))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    t = np.append(t[t < stop - 0.1 * step], stop)
+    t = t[t >= first]
+
+    # the line current over its positive half, with X at zero before the cycle
+    phase = 2 * np.pi * linecycle.LINE_HZ * (np.clip(t - start, 0, None) + shift)
+    current = np.sin(phase) + sum(fraction * np.sin(order * phase) for order, fraction in harmonics)
+    vx = np.abs(np.sin(phase))
+    vout = gain * vy * current + offset
+    write(path / "linecycle.txt", t, vx, np.full_like(t, vy), np.full_like(t, 1.2), vout)
+
+
+def test_linecycle_known_third(tmp_path, capsys):
+    linecycle_file(tmp_path, [(3, 0.01)], gain=0.98)
+    post.linecycle(tmp_path)
+    got = figures(capsys)
+    assert got["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert got["shape_error_rms_pct"] == pytest.approx(1.0 / np.sqrt(1 + 1e-4), rel=1e-3)
+    assert got["gain_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_linecycle_known_third_and_fifth(tmp_path, capsys):
+    linecycle_file(tmp_path, [(3, -0.01), (5, 0.005)])
+    post.linecycle(tmp_path)
+    got = figures(capsys)
+    assert got["thd_pct"] == pytest.approx(100 * np.hypot(0.01, 0.005), rel=1e-3)
+    assert got["gain_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_linecycle_pure_sine_has_no_distortion(tmp_path, capsys):
+    linecycle_file(tmp_path, gain=1.03)
+    post.linecycle(tmp_path)
+    got = figures(capsys)
+    assert got["thd_pct"] < 1e-3
+    assert got["shape_error_rms_pct"] < 1e-3
+    assert got["gain_error_pct"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_linecycle_offset_is_a_square_wave(tmp_path, capsys):
+    # an offset d on the reference adds a square wave of 4d / (pi k) at each odd k to the line current
+    offset = 0.005
+    linecycle_file(tmp_path, offset=offset)
+    post.linecycle(tmp_path)
+    orders = np.arange(3, 41, 2)
+    square = 4 * offset / np.pi
+    expected = 100 * square * np.sqrt(np.sum(1.0 / orders**2)) / (0.5 + square)
+    got = figures(capsys)
+    assert got["thd_pct"] == pytest.approx(expected, rel=1e-2)
+    assert got["shape_error_rms_pct"] > 0.5
+
+
+def test_linecycle_catches_swapped_sign(tmp_path, capsys):
+    linecycle_file(tmp_path, [(3, 0.01)], gain=-1.0)
+    post.linecycle(tmp_path)
+    got = figures(capsys)
+    assert got["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert got["gain_error_pct"] == pytest.approx(-200.0, abs=1e-3)
+
+
+def test_linecycle_missing(tmp_path):
+    with pytest.raises(post.DataError, match="missing"):
+        post.linecycle(tmp_path)
+    assert post.main(["post", "linecycle", str(tmp_path)]) == 1
+
+
+def test_linecycle_garbled(tmp_path):
+    linecycle_file(tmp_path)
+    assert_garbled_fails(tmp_path / "linecycle.txt", 300, 6, post.linecycle)
+
+
+def test_linecycle_short_of_a_cycle(tmp_path):
+    linecycle_file(tmp_path, first=0.2e-3)
+    with pytest.raises(post.DataError, match="starts at"):
+        post.linecycle(tmp_path)
+
+
+def test_linecycle_coarse_steps(tmp_path):
+    linecycle_file(tmp_path, step=25e-6, first=0.0)
+    with pytest.raises(post.DataError, match="coarser"):
+        post.linecycle(tmp_path)
+
+
+@pytest.mark.parametrize("changes", [{"shift": 0.5e-3}, {"vy": 1.0}])
+def test_linecycle_wrong_drive(tmp_path, changes):
+    linecycle_file(tmp_path, **changes)
+    with pytest.raises(post.DataError, match="X is not|Y strays"):
+        post.linecycle(tmp_path)
+
+
+def test_linecycle_needs_whole_cycle_samples():
+    with pytest.raises(post.DataError, match="not a rectified cycle"):
+        linecycle.line_thd_pct(np.ones(999))
+    with pytest.raises(post.DataError, match="whole number"):
+        linecycle.last_cycle(np.linspace(0, 0.02, 100), [np.zeros(100)], sample_hz=12345.0)

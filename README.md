@@ -141,6 +141,7 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make gmid` | gm/ID of the core devices at each corner and the divider's density budget, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
 | `make mcz` | 30-sample mismatch run of the divider at Z = 0.4 V, tt, added to `doc/mismatch.md` |
+| `make linecycle` | one rectified line cycle at tt and ss_cold, its THD beside the model's in `doc/datasheet.md` |
 | `make parameters` | copies the model parameters of every corner of the last sign-off run to `model/corners/` |
 | `make crossings` | block and dc benches at the corner crossings, recorded in `doc/crossings.md` |
 | `make plots` | draws the datasheet curves from the last sign-off run and `make mc200` |

@@ -133,6 +133,28 @@ pairs they drive. The parameter files of every corner of the last sign-off run a
 
     python3 -m model model/corners/tt.toml model/corners/tt_z04.toml
 
+## Line-current THD on the transistors
+
+The linecycle testbench (`benches/linecycle.sp`) drives the whole multiplier with one rectified
+50 Hz cycle of FS on X, 10 ms long, at Y = +FS/2, after 100 us of settling from the operating point.
+The reference repeats every rectified cycle, so the cycle is resampled at 100 kHz and taken twice
+to make one line period, and its THD is computed with the model's definition above. The model
+runs at the same Y without its noise, because a transient carries no device noise. The shape
+error is what remains of the output once its least-squares gain against 1.2 Vx Vy / Vref is taken
+out, as rms in percent of the output's rms. What remains is orthogonal to the ideal product, and
+it keeps any offset, which distorts the line current, so the shape error comes close to the THD.
+
+| Corner | THD, transistors | THD, model | Shape error rms, transistors | Shape error rms, model |
+|---|---|---|---|---|
+| tt | 0.187% | 0.145% | 0.189% | 0.145% |
+| ss_cold | 0.217% | 0.168% | 0.219% | 0.168% |
+
+Written by `make linecycle` on 2026-12-25, which runs
+`signoff sim signoff/nowlan_quad.toml linecycle --corner CORNER` at tt and ss_cold. The
+transistor figures come from the extracted core with the other six cells from their schematics.
+The model figures use the parameter files in `model/corners/`. The testbench has no row, so the
+sign-off and CI leave it out.
+
 ## Curves
 
 ![DC transfer at tt](plots/transfer_tt.png)

@@ -379,7 +379,8 @@ still holds with Z tied to VREF, and divider_gain_z04 catches it at every corner
 ## Line-cycle model
 
 Ten line cycles are too long for the transistors in CI, so the reference's THD comes from a model
-(`model/`) that follows the multiplier block by block. Each transconductor gives its two diode
+(`model/`) that follows the multiplier block by block. One rectified cycle on the transistors is run
+outside CI by `make linecycle`, and its THD stands beside the model's in the datasheet. Each transconductor gives its two diode
 currents, and each diode pair, pair and fold acts on them as in the gain section:
 
     I_A = I_O (1 + e_O) + 2 a (1 + e_G) Vin / R_DEG
