@@ -23,9 +23,12 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # drawn cells, each placed and wired by its own layout/CELL.tcl
-DRAWN := core
+DRAWN := core gmx gm
 
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# the two transconductors share their placement
+build/layout/gmx.gds build/layout/gm.gds: layout/transconductor.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -1,10 +1,4 @@
 # Transconductor placement, shared by gmx and gm
-#
-# layout/gmx.tcl and layout/gm.tcl set their sizes and source this file. The cell is a stack of
-# rows of devices with a routing channel between each two rows. Every source and drain stripe and
-# every gate bar rises on metal1 into the channel on its side, where each net has its metal2
-# track. Metal3 trunks join the tracks of a net across channels, and the ports' trunks reach the
-# cell's top or bottom edge. The P side lies left of x = 0 and the N side mirrors it.
 
 # ---- spacings (um) ------------------------------------------------------------------------------
 set TAPW 0.41        ;# tap diffusion width
@@ -16,6 +10,7 @@ set GAP_WELL 2.4     ;# p-tap to the n-tap of an n-well
 set GAP_WELLS 3.2    ;# device diffusion to the n-tap of another net's n-well
 set GAP_FOLLOWERS 3.2
 set GAP_GROUPS 1.5   ;# between the dummies of two resistor groups
+set CASCODE_SHIFT 1.2 ;# the lower row of unit cascodes against the upper one
 set CAP_CLEAR 1.5    ;# a capacitor's bottom plate to any other metal3 (capm.11 asks 1.34)
 set WELL_OVER 0.5    ;# n-well beyond its devices and taps
 set ROW_M 0.45       ;# row edge to the nearest diffusion or gate bar
@@ -124,7 +119,7 @@ proc place_cell {name ox oy} {
 # ---- parts of a row ------------------------------------------------------------------------------
 #   {mos TAG TYPE W L NF SIDE STRIPE_NETS GATE}   GATE "diode": gate tied to the first stripe
 #   {dummy TAG TYPE W L NF SIDE NET}              every terminal on NET
-#   {tap TAG KIND NET SIDE}                       KIND n or p
+#   {tap TAG KIND NET SIDE ?HEIGHT?}              KIND n or p; without a height it spans the row
 #   {res TAG L TOP BOTTOM}
 #   {gap G}
 # SIDE is where the source and drain stripes rise to: "up" or "down"; gates go the other way.
@@ -177,7 +172,7 @@ proc mirror_parts {parts} {
                 lappend out [list mos [side_tag $t] $type $w $l $nf $side [lreverse [lmap n $nets {side_net $n}]] [side_net $gate]]
             }
             dummy { lassign $p k t type w l nf side net; lappend out [list dummy [side_tag $t] $type $w $l $nf $side [side_net $net]] }
-            tap { lassign $p k t kind net side; lappend out [list tap [side_tag $t] $kind [side_net $net] $side] }
+            tap { lassign $p k t kind net side; lappend out [concat [list tap [side_tag $t] $kind [side_net $net] $side] [lrange $p 5 end]] }
             res { lassign $p k t l top bottom; lappend out [list res [side_tag $t] $l [side_net $top] [side_net $bottom]] }
             default { lappend out $p }
         }
@@ -199,6 +194,10 @@ foreach {p n} {SP SN DP DN CP CN GP GN OP ON OP2 ON2 EMP EMN EOP EON EOP2 EON2 M
 }
 
 # ---- the stack: channels and rows from the top down ----------------------------------------------
+# The cell is a stack of rows of devices with a routing channel between each two rows. Every source
+# and drain stripe and every gate bar rises on metal1 into the channel on its side, where each net
+# has its metal2 track. Metal3 trunks join a net's tracks across channels, and the ports' trunks
+# reach the cell's top or bottom edge. The P side lies left of x = 0 and the N side mirrors it.
 set stack {}
 proc channel {name tracks} { lappend ::stack [list channel $name $tracks] }
 proc row {name items} { lappend ::stack [list row $name $items] }
@@ -339,6 +338,10 @@ proc draw_row {name items} {
                 lassign $it - t tkind net side
                 set y1 [expr {$yb + $ROW_M + 0.2}]
                 set y2 [expr {$yt - $ROW_M - 0.2}]
+                if {[llength $it] == 7} {
+                    set h [lindex $it 5]
+                    if {$side eq "up"} { set y1 [expr {$y2 - $h + 0.4}] } else { set y2 [expr {$y1 + $h - 0.4}] }
+                }
                 if {$tkind eq "n"} { tapbox mvnsd mvnsc $x $y1 $x $y2 } else { tapbox mvpsd mvpsc $x $y1 $x $y2 }
                 dict set ext $t [list [expr {$x - $TAPW / 2.0}] [expr {$y1 - $TAPW / 2.0}] [expr {$x + $TAPW / 2.0}] [expr {$y2 + $TAPW / 2.0}]]
                 if {$side eq "up"} { riser $above $net $x [expr {$y2 + 0.165}] up } else { riser $below $net $x [expr {$y1 - 0.165}] down }
@@ -434,7 +437,8 @@ proc trunk_x {net} {
 # ---- drawing the channels: risers, tracks, vias -------------------------------------------------------
 proc draw_channels {} {
     global chan risers points trunks TH RISER
-    foreach ch [array names chan] {
+    set named {}
+    foreach ch [lsort [array names chan]] {
         lassign $chan($ch) top bottom tracks
         set mine [lsearch -all -inline -index 0 $risers $ch]
         # every riser runs from its terminal to its track; no two nets' risers may touch
@@ -481,6 +485,11 @@ proc draw_channels {} {
             }
             lappend used [list $i $net $x1 $x2]
             rect m2 $x1 [expr {$ty - $TH / 2.0}] $x2 [expr {$ty + $TH / 2.0}]
+            # name each of the schematic's nets once, on its first track
+            if {[string first _ $net] < 0 && $net ni $named} {
+                label_at $net m2 $x1 [expr {$ty - $TH / 2.0}] [expr {$x1 + 0.3}] [expr {$ty + $TH / 2.0}]
+                lappend named $net
+            }
         }
     }
 }
@@ -528,9 +537,12 @@ proc unit_row {letters row kind side} {
 set row_a [concat D $UNIT_ROW D]
 set row_b [concat D [lmap u [lreverse $UNIT_ROW] {expr {$u eq "R" ? "D" : $u}}] D]
 set ub_a [strip 0 [unit_row $row_a A B down]]
-set uc_a [aligned [unit_row $row_a A C up] $ub_a]
-set uc_b [aligned [unit_row $row_b B C down] $ub_a]
+set uc_a [aligned [unit_row $row_a A C down] $ub_a]
+set uc_b [aligned [unit_row $row_b B C up] $ub_a]
 set ub_b [aligned [unit_row $row_b B B up] $ub_a]
+# the lower cascode row rises into the channel that the upper one falls into, shifted so that no
+# two stripes of the two rows meet
+set uc_b [lmap it $uc_b {expr {[lindex $it 0] eq "tap" ? $it : [lreplace $it end end [expr {[lindex $it end] + $CASCODE_SHIFT}]]}}]
 
 # Followers side by side in one orientation, each beside the n-tap of its own well; the shunt and
 # its copy of each side beyond them, with the compensation capacitor above.
@@ -539,7 +551,7 @@ proc follower {tag source drain gate} {
     lassign $FOLLOWER w l nf
     set nets {}
     for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $drain : $source}] }
-    return [list [list tap ${tag}T1 n $source down] [list mos $tag p $w $l $nf down $nets $gate] [list tap ${tag}T2 n $source down]]
+    return [list [list tap ${tag}T1 n $source down $w] [list mos $tag p $w $l $nf down $nets $gate] [list tap ${tag}T2 n $source down $w]]
 }
 set followers [strip 0 [concat [follower FP SP DP INP] [list [list gap $GAP_FOLLOWERS]] [follower FN SN DN INN]]]
 lassign $SHUNT sw sl
@@ -588,7 +600,7 @@ proc cascode {tag drain source side} {
     lassign $CASCODE w l nf
     set nets {}
     for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $source : $drain}] }
-    return [list [list tap ${tag}T n $source $side] [list mos $tag p $w $l $nf $side $nets CP]]
+    return [list [list tap ${tag}T n $source $side $w] [list mos $tag p $w $l $nf $side $nets CP]]
 }
 proc mirror_side {letters row side cascodes} {
     global GAP_MOS GAP_WELLS
@@ -618,10 +630,10 @@ proc string_node {net j k} {
     if {2 * $j == $k} { return ${net}H }
     return ${net}_$j
 }
-proc segment {tag j top0 top1} {
+proc segment {tag j end0 end1} {
     global R_L
-    if {$j % 2} { return [list res $tag $R_L $top0 $top1] }
-    return [list res $tag $R_L $top1 $top0]
+    if {$j % 2} { return [list res $tag $R_L $end1 $end0] }
+    return [list res $tag $R_L $end0 $end1]
 }
 set degeneration [list [list res RXP0 $R_L VSS VSS]]
 set seen {}
@@ -653,18 +665,20 @@ foreach it $band {
 set links_top [lmap n $tops {list $n [side_net $n]}]
 set links_bottom [lmap n $bottoms {list $n [side_net $n]}]
 set deg_top {}; set deg_bottom {}
-for {set j 1} {$j < $R_DEG} {incr j} { if {$j % 2} { lappend deg_bottom DEG$j } else { lappend deg_top DEG$j } }
+for {set j 1} {$j < $R_DEG} {incr j} { if {$j % 2} { lappend deg_top DEG$j } else { lappend deg_bottom DEG$j } }
 
 # the stack, from the top down
 set op2 [expr {$second ? [both {OP2}] : {}}]
 set eop2 [expr {$second ? [both {EOP2}] : {}}]
-channel top {PB}
+channel R0 [concat $links_top [list $deg_top] VSS]
+row R $band
+channel R1 [concat [list $deg_bottom] $links_bottom SP SN VSS VDD [both {EMP EOP}] $eop2 PB]
 row UBA $ub_a
-channel U1 {VDD MIDP MIDN MIDR SP SN LIFT}
+channel U1 {VDD MIDP MIDN MIDR PC}
 row UCA $uc_a
-channel U2 {PC}
+channel U2 {MIDP SP LIFT SN MIDN MIDR VDD}
 row UCB $uc_b
-channel U3 {SP SN LIFT MIDP MIDN MIDR VDD}
+channel U3 {PC VDD MIDP MIDN MIDR}
 row UBB $ub_b
 channel F0 {PB INP INN SP SN CP CN VSS}
 row F $row_f
@@ -676,10 +690,7 @@ channel M0 [concat NB VDD [both {GP CP}] $op2 [both {ION}] [both {EMP EOP}] $eop
 row M1 $m1
 channel M12 {GP GN CP CN GP GN CP CN}
 row M2 $m2
-channel R0 [concat [both {GP OP}] $op2 [both {ION}] VDD [both {EMP EOP}] $eop2 \
-    VDD [both {EMP EOP}] $eop2 $links_top SP SN [list $deg_top] VSS]
-row R $band
-channel R1 [concat $links_bottom [list $deg_bottom] VSS]
+channel M3 [concat [both {GP OP}] $op2 [both {ION}] VDD [both {EMP EOP}] $eop2]
 
 # ---- drawing ------------------------------------------------------------------------------------
 puts "$CELL: drawing the devices"
@@ -709,7 +720,14 @@ foreach entry $stack {
 puts "$CELL: wells"
 nwell {U*}
 nwell {W*}
-foreach t [concat {FP FN KP KN LP LN} [expr {$second ? {L2P L2N} : {}}]] { nwell [list $t ${t}*] }
+foreach t [concat {FP FN KP KN LP LN} [expr {$second ? {L2P L2N} : {}}]] {
+    lassign [nwell [list $t ${t}*]] x1 y1 x2 y2
+    if {$t in {FP KP}} {
+        set w [expr {$x2 - $x1}]; set h [expr {$y2 - $y1}]
+        puts [format "%s: %s wells %.2f x %.2f um, %.0f um2, %.1f um round" $CELL [expr {$t eq "FP" ? "follower" : "cascode"}] \
+            $w $h [expr {$w * $h}] [expr {2 * ($w + $h)}]]
+    }
+}
 
 # compensation capacitors over the shunts and copies; the top plate goes to DP by metal4
 puts "$CELL: capacitors"
@@ -744,17 +762,13 @@ foreach {side dtrack} {P DP N DN} {
 # trunks, each near the parts it joins
 puts "$CELL: trunks"
 set ax1 [left_edge $ub_a]
-foreach {net near edge} [list PB [expr {$ax1 - 2}] top PC [expr {$ax1 - 2}] top VDD [expr {$ax1 - 2}] top \
-                           MIDR 0 {} LIFT 0 {} VSS 0 bottom NB 0 {}] {
-    trunk $net $near $edge
-}
+set xl [tcl::mathfunc::min {*}[lmap r [list $ub_a $row_f $s1 $m1 $m2 $band] {left_edge $r}]]
 proc trunk_pair {net near {edge {}} {reach {}}} {
     trunk $net $near $edge $reach
-    trunk [side_net $net] [expr {-$near}] $edge $reach
+    return [trunk [side_net $net] [expr {-$near}] $edge $reach]
 }
-trunk_pair MIDP [expr {$ax1 + 10}]
 trunk_pair SP [item_x $row_f FP]
-trunk_pair INP [item_x $row_f FP] top
+trunk_pair INP [expr {[item_x $row_f FP] + 6}] top
 foreach pl $plates {
     lassign $pl net inner edge
     set near [expr {$inner > 0 ? $edge - $CAP_CLEAR - $TW : $edge + $CAP_CLEAR + $TW}]
@@ -768,9 +782,13 @@ foreach pl $plates {
 trunk_pair CP [expr {[left_edge $row_f] - 1}]
 trunk_pair GP [item_x $m1 KP]
 trunk_pair ION [item_x $m2 LP] bottom
-foreach net [concat {OP EMP EOP} [expr {$second ? {OP2 EOP2} : {}}]] {
-    trunk_pair $net [item_x $m1 WP11]
+foreach net [concat {OP} [expr {$second ? {OP2} : {}}]] { trunk_pair $net [item_x $m1 WP11] }
+foreach {net near edge} [list PB [expr {$ax1 - 2}] top PC [expr {$ax1 - 2}] top VDD [expr {$xl - 2}] top \
+                           MIDR 0 {} LIFT 0 {} VSS 0 bottom NB 0 {}] {
+    trunk $net $near $edge
 }
+trunk_pair MIDP [expr {$ax1 + 10}]
+foreach net [concat {EMP EOP} [expr {$second ? {EOP2} : {}}]] { trunk_pair $net [expr {$xl - 2}] }
 
 # every net that spans channels must have its trunk
 foreach ch [array names chan] {

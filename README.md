@@ -108,6 +108,14 @@ Miller capacitor fails ota_phase_margin, and the X diodes drawn at 0.5 um fail x
 run of `signoff/divider.toml` caught its planted fault: the X transconductor left on PB fails
 divider_gain_z04. Figures not met, and parts not built yet, are listed in `signoff/pending`.
 
+`signoff run signoff/gmx.toml` and `signoff run signoff/gm.toml` judge the drawn transconductors
+(`layout/gmx.tcl`, `layout/gm.tcl`) alone in the same way, with LVS against `xschem/gmx.sch` and
+`xschem/gm.sch`. Each has one row from a block bench on its extracted cell (`benches/cells/`), with
+its bias and output levels from the whole multiplier's operating point at the corner: the
+modulation at Vin = +-FS is 0.829 for gmx and 0.593 for gm at tt, ss_hot and ff_cold (runs of
+2026-12-25, extracted cells), against 0.833 and 0.595 by design. The whole multiplier's benches
+still simulate both from their schematics.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design flow (see `signoff help`). It
@@ -117,7 +125,8 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The last runs of `signoff/nowlan_quad.toml`, `signoff/divider.toml` and `signoff/core.toml`
 (2026-12-25) ended in SIGNOFF PASS, with every row of the locked limits met at every corner, the
-lock comparison passed and every planted fault caught. No `--release` run was made of this state.
+lock comparison passed and every planted fault caught. So did the runs of `signoff/gmx.toml` and
+`signoff/gm.toml` of 2026-12-25. No `--release` run was made of this state.
 
 | Corner | Process | VDD | Temperature | R and C |
 |---|---|---|---|---|
@@ -134,10 +143,10 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists the seven leaf schematics into `build/xschem/` |
-| `make sim` | netlists the cells, draws the core and runs the product transient at tt, printing `product_error_pct` |
+| `make sim` | netlists the cells, draws the core and the transconductors and runs the product transient at tt, printing `product_error_pct` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make blocks` | the block testbenches of bias, zconv, gm and core at tt |
-| `make layout` | draws the core in Magic (`layout/core.tcl`) into `build/layout/core.gds` |
+| `make layout` | draws the core and both transconductors in Magic (`layout/core.tcl`, `layout/gmx.tcl`, `layout/gm.tcl`) into `build/layout/` |
 | `make gmid` | gm/ID of the core devices at each corner and the divider's density budget, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
 | `make mcz` | 30-sample mismatch run of the divider at Z = 0.4 V, tt, added to `doc/mismatch.md` |
@@ -160,12 +169,14 @@ the model with the whole multiplier. `model/corners/` holds these files from the
 copied by `make parameters`, so the model runs on a fresh clone.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
-and the kit, runs `make sim` on the clean checkout and then calls `make test`, which runs the three
-sign-off configurations side by side. The last whole CI run, on a clean clone with an empty HOME and
+and the kit, runs `make sim` on the clean checkout and then calls `make test`, which runs every
+sign-off configuration side by side. The last whole CI run, on a clean clone with an empty HOME and
 the locked limits beside it (2026-12-25), took 13.3 minutes on 8 cores: `make sim` 92 s and `make
 test` 705 s, with SIGNOFF PASS on all three configurations. Three clean-clone runs of this state and
 its last edits took 13.3 to 14.7 minutes, so about a minute is left under 15. Nearly all of it is
-the sign-off runs, about 77 CPU minutes. Under the kit's HSPICE compatibility every point of a DC
+the sign-off runs, about 77 CPU minutes. The gmx and gm configurations came after these runs. Each
+takes 9 to 14 s of wall time alone with two jobs (`signoff run signoff/gmx.toml -j 2` and
+`signoff run signoff/gm.toml -j 2` of 2026-12-25), and no whole CI run has been timed with them. Under the kit's HSPICE compatibility every point of a DC
 sweep falls back to gmin stepping, so the dc, ysweep, psr and divider decks solve with KLU, stop
 Newton after 12 iterations and start the operating point in gmin stepping (noopiter), which gives
 the same figures in under half the time.

@@ -11,8 +11,9 @@ Each figure below names its source. Extracted means the drawn core (`layout/core
 Magic) with the other six cells from their schematics, and every bench of the whole circuit
 simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
 at the same corner. The runs are `signoff run signoff/nowlan_quad.toml`,
-`signoff run signoff/divider.toml` and `signoff run signoff/core.toml` of 2026-12-25, each ending in
-SIGNOFF PASS, and `make mc200` and `make mcz` of 2026-12-25.
+`signoff run signoff/divider.toml`, `signoff run signoff/core.toml`, `signoff run signoff/gmx.toml`
+and `signoff run signoff/gm.toml` of 2026-12-25, each ending in SIGNOFF PASS, and `make mc200` and
+`make mcz` of 2026-12-25.
 
 ## Pins
 
@@ -68,6 +69,8 @@ one corner. The corners are listed in the README.
 | Reference THD, Y = +FS/10 | the same | 0.148% | 0.172% (ss_cold) | | model |
 | Model against transistors | DC transfer at Y = +FS | 0.050% of FS | 0.21% of FS (ss_hot) | 0.5% of FS | model and extracted |
 | Core area | drawn core | 217.8 x 550.2 um, 0.120 mm2 | | | drawn layout (`signoff run signoff/core.toml`) |
+| X transconductor area | drawn gmx | 173.7 x 345.1 um, 0.060 mm2 | | | drawn layout (`signoff run signoff/gmx.toml`) |
+| Y transconductor area | drawn gm | 210.1 x 372.1 um, 0.078 mm2 | | | drawn layout (`signoff run signoff/gm.toml`) |
 
 Every row of the specification is met in this release.
 
