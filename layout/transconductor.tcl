@@ -507,10 +507,62 @@ proc aligned {parts items} { return [lmap p $parts it $items {concat $p [lindex 
 proc left_edge {items} { set it [lindex $items 0]; return [expr {[lindex $it end] - [part_width $it] / 2.0}] }
 proc right_edge {items} { set it [lindex $items end]; return [expr {[lindex $it end] + [part_width $it] / 2.0}] }
 set second [expr {$OUTPUTS > 1}]
+proc with_mirror {items} {
+    set parts [lmap it $items {lrange $it 0 end-1}]
+    set xs [lreverse [lmap it $items {lindex $it end}]]
+    return [concat $items [lmap p [mirror_parts $parts] x $xs {concat $p [expr {-$x}]}]]
+}
 
-# Unit array: two rows of unit sources over two rows of their cascodes, a tap column between every
-# two columns. The bottom rows are the top rows' point reflection, so the P units, the N units and
-# the reference share one centroid; the columns at both ends are dummies.
+# Resistors on top: the degeneration strings of each side interleaved, R_DEG in the middle, each
+# group between two dummies. The strings fold between the channels above and below the band, and
+# every string ends below it, next to the unit array.
+proc string_node {net j k} {
+    if {$j == 0} { return VDD }
+    if {$j == $k} { return $net }
+    if {2 * $j == $k} { return ${net}H }
+    return ${net}_$j
+}
+proc segment {tag j end0 end1} {
+    global R_L
+    if {$j % 2} { return [list res $tag $R_L $end1 $end0] }
+    return [list res $tag $R_L $end0 $end1]
+}
+set degeneration [list [list res RXP0 $R_L VSS VSS]]
+set seen {}
+set i 0
+foreach u $R_ORDER {
+    set net [dict get {M EMP O EOP O2 EOP2} $u]
+    dict incr seen $u
+    set j [dict get $seen $u]
+    lappend degeneration [segment RGP$i $j [string_node $net [expr {$j - 1}] $R_SEGMENTS] [string_node $net $j $R_SEGMENTS]]
+    incr i
+}
+lappend degeneration [list res RXP1 $R_L VSS VSS]
+set rdeg [list [list res RDX0 $R_L VSS VSS]]
+for {set j 1} {$j <= $R_DEG} {incr j} {
+    set n0 [expr {$j == 1 ? "SP" : "DEG[expr {$j - 1}]"}]
+    set n1 [expr {$j == $R_DEG ? "SN" : "DEG$j"}]
+    lappend rdeg [segment RD$j $j $n0 $n1]
+}
+lappend rdeg [list res RDX1 $R_L VSS VSS]
+set band [strip 0 [concat [list [list tap RT0 p VSS down]] $degeneration [list [list gap $GAP_GROUPS]] $rdeg \
+    [list [list gap $GAP_GROUPS]] [mirror_parts $degeneration] [list [list tap RT1 p VSS down]]]]
+set tops {}; set bottoms {}
+foreach it $band {
+    if {[lindex $it 0] ne "res"} { continue }
+    foreach {n list} [list [lindex $it 3] tops [lindex $it 4] bottoms] {
+        if {[regexp {^E[MO]P2?(H|_[0-9]+)$} $n] && $n ni [set $list]} { lappend $list $n }
+    }
+}
+set links_top [lmap n $tops {list $n [side_net $n]}]
+set links_bottom [lmap n $bottoms {list $n [side_net $n]}]
+set deg_top {}; set deg_bottom {}
+for {set j 1} {$j < $R_DEG} {incr j} { if {$j % 2} { lappend deg_top DEG$j } else { lappend deg_bottom DEG$j } }
+
+
+# Unit array: two rows of unit sources outside, their two rows of cascodes between them, a tap
+# column between every two columns. The lower half is the upper half's point reflection, so the P
+# units, the N units and the reference share one centroid; the columns at both ends are dummies.
 set unit_nets {P {MIDP SP} N {MIDN SN} R {MIDR LIFT}}
 proc unit_row {letters row kind side} {
     global UNIT UNIT_CASCODE unit_nets
@@ -617,55 +669,8 @@ proc mirror_side {letters row side cascodes} {
 }
 set cascodes1 [list [cascode KP CP GP up]]
 if {$second} { lappend cascodes1 [cascode L2P ION OP2 up] }
-set m1 [mirror_side [lindex $MIRROR_ROWS 0] 1 up $cascodes1]
-set m2 [mirror_side [lindex $MIRROR_ROWS 1] 2 down [list [cascode LP ION OP down]]]
-set m1 [concat $m1 [lmap it [mirror_parts [lmap it $m1 {lrange $it 0 end-1}]] x [lreverse [lmap it $m1 {lindex $it end}]] {concat $it [expr {-$x}]}]]
-set m2 [concat $m2 [lmap it [mirror_parts [lmap it $m2 {lrange $it 0 end-1}]] x [lreverse [lmap it $m2 {lindex $it end}]] {concat $it [expr {-$x}]}]]
-
-# Resistors: the degeneration strings of each side interleaved, R_DEG in the middle, each group
-# between two dummies; the strings fold between the channels above and below the band.
-proc string_node {net j k} {
-    if {$j == 0} { return VDD }
-    if {$j == $k} { return $net }
-    if {2 * $j == $k} { return ${net}H }
-    return ${net}_$j
-}
-proc segment {tag j end0 end1} {
-    global R_L
-    if {$j % 2} { return [list res $tag $R_L $end1 $end0] }
-    return [list res $tag $R_L $end0 $end1]
-}
-set degeneration [list [list res RXP0 $R_L VSS VSS]]
-set seen {}
-set i 0
-foreach u $R_ORDER {
-    set net [dict get {M EMP O EOP O2 EOP2} $u]
-    dict incr seen $u
-    set j [dict get $seen $u]
-    lappend degeneration [segment RGP$i $j [string_node $net [expr {$j - 1}] $R_SEGMENTS] [string_node $net $j $R_SEGMENTS]]
-    incr i
-}
-lappend degeneration [list res RXP1 $R_L VSS VSS]
-set rdeg [list [list res RDX0 $R_L VSS VSS]]
-for {set j 1} {$j <= $R_DEG} {incr j} {
-    set n0 [expr {$j == 1 ? "SP" : "DEG[expr {$j - 1}]"}]
-    set n1 [expr {$j == $R_DEG ? "SN" : "DEG$j"}]
-    lappend rdeg [segment RD$j $j $n0 $n1]
-}
-lappend rdeg [list res RDX1 $R_L VSS VSS]
-set band [strip 0 [concat [list [list tap RT0 p VSS down]] $degeneration [list [list gap $GAP_GROUPS]] $rdeg \
-    [list [list gap $GAP_GROUPS]] [mirror_parts $degeneration] [list [list tap RT1 p VSS down]]]]
-set tops {}; set bottoms {}
-foreach it $band {
-    if {[lindex $it 0] ne "res"} { continue }
-    foreach {n list} [list [lindex $it 3] tops [lindex $it 4] bottoms] {
-        if {[regexp {^E[MO]P2?(H|_[0-9]+)$} $n] && $n ni [set $list]} { lappend $list $n }
-    }
-}
-set links_top [lmap n $tops {list $n [side_net $n]}]
-set links_bottom [lmap n $bottoms {list $n [side_net $n]}]
-set deg_top {}; set deg_bottom {}
-for {set j 1} {$j < $R_DEG} {incr j} { if {$j % 2} { lappend deg_top DEG$j } else { lappend deg_bottom DEG$j } }
+set m1 [with_mirror [mirror_side [lindex $MIRROR_ROWS 0] 1 up $cascodes1]]
+set m2 [with_mirror [mirror_side [lindex $MIRROR_ROWS 1] 2 down [list [cascode LP ION OP down]]]]
 
 # the stack, from the top down
 set op2 [expr {$second ? [both {OP2}] : {}}]
