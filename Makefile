@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # drawn cells, each placed and wired by its own layout/CELL.tcl
-DRAWN := core
+DRAWN := core out
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
