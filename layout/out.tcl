@@ -1,25 +1,6 @@
-# nowlan_quad out: fold, PK branch and R_L, drawn in Magic.
-#
-# `make layout` runs it from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/out.tcl
-# and it writes build/layout/out.gds, with the .mag cells in build/layout/out/.
-#
-# Every device is drawn by the kit's generators (sky130::..._draw). Each fold PMOS sits in an n-well
-# of its own, ringed by an n-tap on its source. The NMOS sit on the substrate, ringed by p-taps. The
-# res_high_po strips stand in arrays ringed by p-taps, each resistor split into straight segments in
-# series, the segments of a matched set interleaved and the arrays closed by dummies.
-#
-# Floor plan from the top: the fold degeneration array; the fold mirrors; the fold cascodes with the
-# quad drain cascodes between the two sides; a channel; the R_L array beside the PK branch, which
-# sits over its resistor array. The P side lies left of the centre line and the N side mirrors it.
-#
-# Wiring: every source and drain stripe is metal1. A metal2 lane over a device takes its stripes by
-# via1, and where it crosses the device's own tap ring it ties the well. Gates are joined by a
-# metal1 bar over their top contacts, and a metal2 track over the bar carries the gate net. Metal3
-# drops join lanes and tracks of one net between rows, and metal2 tracks in the channels between
-# the strips' heads and in the channel under the cascodes carry the nets across.
+# nowlan_quad out: fold, PK branch and R_L in Magic
 
-# ---- sizes: a change of size is a one-line change here ------------------------------------------
+# ---- sizes: a change of size is a one-line change here -------------------------------------------
 set FOLD_W 25.0      ;# finger width of the fold PMOS (W = 100 um in four fingers)
 set FOLD_NF 4
 set MIRROR_L 4       ;# MMP*, MMN*
@@ -39,6 +20,7 @@ set PK_ROW {
 set PK_WELLS {{{MPKM} EK n left} {{MPKK} KM n left} {{MNKS MNKD} VSS p {left right}} {{MPCK MPBK} VDD n right}}
 set RM_SEG 181.0     ;# RMP*, RMN*: 724 um in four segments
 set RK_SEG 90.5      ;# RKB1 to RKB4: 362 um in four segments each
+set RK_STRIPS 16
 set RL_SEG 109.0     ;# R_L: six R_U a side
 # fold degeneration: segment order of RMP1 (A), RMP1B (B), RMP2 (C), RMP2B (D), a common centroid
 set RM_ORDER {A C B D D B C A A C B D D B C A}
@@ -46,7 +28,7 @@ set RM_ORDER {A C B D D B C A A C B D D B C A}
 set RL_ORDER {P N N P P N N P P N N P}
 set OUT build/layout/out   ;# the .mag cells; the GDS goes one level up
 
-# ---- spacings (um) ------------------------------------------------------------------------------
+# ---- spacings (um) -------------------------------------------------------------------------------
 set RES_P 3.73       ;# strip pitch, the generator's own for an array
 set RES_HW 1.625     ;# half width of a strip cell
 set HEAD 2.02        ;# end of a strip's head beyond its body
@@ -66,10 +48,13 @@ set MC_X 2.0         ;# centre line to the centre of MCP and of MCN
 set MC_DROP 1.5      ;# MC centre below the cascode centre
 set DEV_GAP 1.0      ;# between two devices in one ring
 set DROP_W 0.8       ;# metal3 drops
+set X_EP 6.0         ;# drop offsets from a fold column: mirror source up to its array
+set X_G 1.5          ;# mirror drain down to the cascode source, cascode drain down to the channel
+set X_F 6.5          ;# mirror gates down to the fold input's cascode drain
 set OUTER 2.0        ;# inner rings to the substrate ring's centre line
 set EDGE 0.6         ;# pins beyond the substrate ring's centre line
 
-# ---- helpers: paint a box, a via, a tap ring ----------------------------------------------------
+# ---- helpers: boxes, vias, tap rings, lanes, drops -----------------------------------------------
 proc on_grid {x} { return [expr {round($x * 200.0) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
@@ -94,14 +79,14 @@ proc label_at {text layer x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $text c $layer
 }
-# a metal2 lane from x1 to x2, taking the metal1 at each x of vias by via1
+# draw a metal2 lane and via1 down at each x of vias
 proc lane {x1 x2 y1 y2 vias} {
     rect m2 $x1 $y1 $x2 $y2
     foreach x $vias {
         via via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
     }
 }
-# a metal3 drop at x from y1 to y2, by via2 onto the metal2 at each y of lands
+# draw a metal3 drop and via2 down at each y of lands
 proc drop {x y1 y2 lands} {
     global DROP_W
     rect m3 [expr {$x - $DROP_W / 2}] [expr {min($y1, $y2)}] [expr {$x + $DROP_W / 2}] [expr {max($y1, $y2)}]
@@ -109,7 +94,7 @@ proc drop {x y1 y2 lands} {
         via via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
-# tracks for spans {net x1 x2 ...}: nets whose spans don't overlap share a track
+# assign tracks to spans {net x1 x2}; spans that don't overlap share one
 proc tracks {spans} {
     global TRACK_GAP
     set ends {}
@@ -124,12 +109,9 @@ proc tracks {spans} {
     return [list [llength $ends] $out]
 }
 
-# ---- the kit's devices: one cell for each kind and size ------------------------------------------
+# ---- the kit's devices, one cell for each size ---------------------------------------------------
 file mkdir $OUT
 cd $OUT
-# The resistor generator sets the snap to internal units and back, which changes the units that
-# box values reports; setting it here first keeps them internal throughout.
-snap internal
 foreach f [glob -nocomplain *.mag ../out.gds] { file delete $f }
 proc fet {kind w l nf} {
     global cellb
@@ -160,11 +142,13 @@ proc res {l} {
 proc put {name cx cy} {
     global cellb
     lassign $cellb($name) bx by
-    box values [on_grid [expr {$cx + $bx}]]um [on_grid [expr {$cy + $by}]]um [on_grid [expr {$cx + $bx}]]um [on_grid [expr {$cy + $by}]]um
+    set x [on_grid [expr {$cx + $bx}]]
+    set y [on_grid [expr {$cy + $by}]]
+    box values ${x}um ${y}um ${x}um ${y}um
     getcell $name
 }
 
-# device geometry about its centre: stripes, their metal1 from sb to st, gate bar from g1 to g2
+# device geometry about its centre
 proc stripes {w l nf cx} {
     set dx [expr {$l + 0.29}]
     set out {}
@@ -180,7 +164,7 @@ proc bar_y {kind w yc} {
     set y1 [expr {$yc + $w / 2.0 + ($kind eq "p" ? 0.025 : 0.005)}]
     return [list $y1 [expr {$y1 + 0.5}]]
 }
-# a device with its gate bar and the bar's via1; a diode also joins one drain stripe to its bar
+# place a device with its gate bar; a diode's drain stripe climbs to the bar
 proc device {kind w l nf cx yc {diode {}}} {
     put [fet $kind $w $l $nf] $cx $yc
     set xs [stripes $w $l $nf $cx]
@@ -197,24 +181,23 @@ proc device {kind w l nf cx yc {diode {}}} {
     via via1 [expr {$bx1 + 0.1}] [expr {$g1 + 0.1}] [expr {$bx2 - 0.1}] [expr {$g2 - 0.1}]
     return $xs
 }
-# an n-well around a tap ring given by its centre lines
+# draw an n-tap ring and its n-well
 proc nwell_ring {x1 y1 x2 y2} {
     global NW_OVER
     rect nwell [expr {$x1 - $NW_OVER}] [expr {$y1 - $NW_OVER}] [expr {$x2 + $NW_OVER}] [expr {$y2 + $NW_OVER}]
     ring mvnsd mvnsc $x1 $y1 $x2 $y2
 }
 
-# A resistor array: strips from the ring's left centre line x1 and its top centre line y1, each
-# strip {top bottom} with D for a dummy. Heads on VSS and a dummy's heads climb to the ring. The
-# nets of each channel get metal2 tracks over the x of their heads and of the drops in reach.
-# Returns the ring and the y of each net's track.
+# Draw a resistor array below y1 from x1, the ring's centre lines. Each strip is {top bottom}, the
+# nets of its heads, or D for a dummy; VSS and dummy heads climb to the ring, and every other net
+# gets a metal2 track over its heads and the x in reach. Returns the ring and each net's track y.
 proc res_array {l x1 y1 strips reach} {
     global RES_P RES_HW HEAD RING_RES TRACK_H TRACK_P HEAD_GAP RISER
     set n [llength $strips]
     set xs {}
     for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x1 + $RING_RES + $RES_HW + $i * $RES_P}] }
     set x2 [expr {[lindex $xs end] + $RES_HW + $RING_RES}]
-    # spans of each channel's nets
+    # collect each channel's spans
     foreach side {0 1} {
         set span [dict create]
         for {set i 0} {$i < $n} {incr i} {
@@ -239,7 +222,7 @@ proc res_array {l x1 y1 strips reach} {
         set ch($side) [tracks $spans]
         set sp($side) $spans
     }
-    # heights: ring, top tracks, heads, bodies, heads, bottom tracks, ring
+    # stack the channels and the strips
     set nt [lindex $ch(0) 0]
     set nb [lindex $ch(1) 0]
     set head_top [expr {$y1 - $HEAD_GAP - $nt * $TRACK_P - $HEAD_GAP}]
@@ -259,7 +242,7 @@ proc res_array {l x1 y1 strips reach} {
             rect m2 $a [expr {$y - $TRACK_H / 2}] $b [expr {$y + $TRACK_H / 2}]
         }
     }
-    # strips and risers
+    # place strips and risers
     set cell [res $l]
     for {set i 0} {$i < $n} {incr i} {
         set x [lindex $xs $i]
@@ -270,7 +253,8 @@ proc res_array {l x1 y1 strips reach} {
                 rect m1 [expr {$x - $RISER / 2}] $head [expr {$x + $RISER / 2}] $edge
             } else {
                 set y [dict get $ty $net]
-                rect m1 [expr {$x - $RISER / 2}] [expr {min($head, $y)}] [expr {$x + $RISER / 2}] [expr {max($head, $y)}]
+                rect m1 [expr {$x - $RISER / 2}] [expr {min($head, $y)}] \
+                    [expr {$x + $RISER / 2}] [expr {max($head, $y)}]
                 via via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
             }
         }
@@ -282,7 +266,7 @@ proc array_width {n} {
     global RES_P RES_HW RING_RES
     return [expr {($n - 1) * $RES_P + 2 * ($RES_HW + $RING_RES)}]
 }
-# one resistor as a chain of strips: nets from first to last, the first on side 0 (top) or 1
+# chain one resistor's segments from first to last, entering on side 0 (top) or 1
 proc chain {stripsvar positions first last side prefix} {
     upvar $stripsvar strips
     set net $first
@@ -297,18 +281,18 @@ proc chain {stripsvar positions first last side prefix} {
     }
 }
 
-# every other stripe from the first (sources) or the second (drains)
+# pick sources (0) or drains (1)
 proc every_other {xs first} {
     set out {}
     for {set k $first} {$k < [llength $xs]} {incr k 2} { lappend out [lindex $xs $k] }
     return $out
 }
-# span of a list of x, widened by w
+# widen the extent of a list of x
 proc span {xs w} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - $w}] [expr {[tcl::mathfunc::max {*}$xs] + $w}]]
 }
 
-# draw every device cell before the top cell is opened
+# Draw every device cell before opening the top cell: a new cell becomes the edit cell.
 res $RM_SEG
 res $RK_SEG
 res $RL_SEG
@@ -318,25 +302,20 @@ fet n $MC_W $MC_L 1
 foreach d $PK_ROW { fet [lindex $d 1] [lindex $d 2] [lindex $d 3] 1 }
 load out -force
 
-# ---- x: the fold columns, the quad drain cascodes and the drops ---------------------------------
-# Columns from the left: MMP2 over MKP2, MMP1 over MKP1, then the N side mirrored. Each column has
-# its direction: a drop offset d lies at cx - dir * d.
+# ---- x: fold columns and quad drain cascodes -----------------------------------------------------
+# MMP2 over MKP2, MMP1 over MKP1, then the N side mirrored: a drop offset d lies at cx - dir * d
 set mm_half [expr {[half_width $MIRROR_L $FOLD_NF] + $RING_X + $NW_OVER}]
 set a1 [expr {-($mm_half + $WELL_GAP / 2.0)}]
 set a2 [expr {$a1 - 2 * $mm_half - $WELL_GAP}]
-set COLUMNS [list \
+set columns [list \
     [list $a2 1 EP2 HP OUTP] [list $a1 1 EP1 GP FP] \
     [list [expr {-$a1}] -1 EN1 GN FN] [list [expr {-$a2}] -1 EN2 HN OUTN]]
-set X_EP 6.0         ;# mirror source up to the array
-set X_G 1.5          ;# mirror drain down to the cascode source; cascode drain down to the channel
-set X_F 6.5          ;# fold input down from the mirror gates to the cascode drains
 set x_pk [expr {($a1 + $a2) / 2.0}]
 set mc_s [expr {$MC_X - ($MC_L + 0.29) / 2.0}]     ;# MCP and MCN sources at -+mc_s
 set mc_d [expr {$MC_X + ($MC_L + 0.29) / 2.0}]     ;# their drains at -+mc_d
 
-# ---- fold degeneration array --------------------------------------------------------------------
-# A dummy, RMP, two dummies, RMN mirrored, a dummy. Each resistor runs from VDD at the bottom of its
-# first segment to its mirror's source at the bottom of its last.
+# ---- fold degeneration array ---------------------------------------------------------------------
+# chain each resistor from VDD to its mirror's source, both at the bottom, between dummies
 set nrm [llength $RM_ORDER]
 set strips [lrepeat [expr {2 * $nrm + 4}] {D D}]
 foreach side {P N} nets {{EP1 EP2} {EN1 EN2}} {
@@ -353,14 +332,14 @@ set x_left [expr {-[array_width [llength $strips]] / 2.0}]
 set x_right [expr {-$x_left}]
 set x_vdd [expr {$x_right + $OUTER / 2.0}]
 set reach [dict create VDD $x_vdd]
-foreach c $COLUMNS {
+foreach c $columns {
     lassign $c cx dir src
     dict set reach $src [expr {$cx - $dir * $X_EP}]
 }
 puts "out: degeneration array"
 lassign [res_array $RM_SEG $x_left 0.0 $strips $reach] rm_ring rm_track
 
-# ---- fold mirrors: MMP2 MMP1 | MMN1 MMN2, each in its own well on its source -------------------
+# ---- fold mirrors, each in its own well on its source --------------------------------------------
 puts "out: fold mirrors"
 set mm_top [expr {[lindex $rm_ring 3] - $ROW_GAP}]
 set yc [expr {$mm_top - $NW_OVER - $RING_TOP - ($FOLD_W / 2.0 + 0.525)}]
@@ -370,7 +349,7 @@ set mm_bot [expr {$sb - $RING_X - $NW_OVER}]
 set mm_s [list [expr {$st - 4.0}] [expr {$st - 1.0}]]   ;# source lane
 set mm_d [list [expr {$sb + 1.0}] [expr {$sb + 4.0}]]   ;# drain lane
 set hx [expr {[half_width $MIRROR_L $FOLD_NF] + $RING_X}]
-foreach c $COLUMNS {
+foreach c $columns {
     lassign $c cx dir src drn
     set xs [device p $FOLD_W $MIRROR_L $FOLD_NF $cx $yc]
     nwell_ring [expr {$cx - $hx}] [expr {$sb - $RING_X}] [expr {$cx + $hx}] [expr {$mm_g2 + $RING_TOP}]
@@ -378,13 +357,14 @@ foreach c $COLUMNS {
         [concat [every_other $xs 0] [expr {$cx - $hx}] [expr {$cx + $hx}]]
     lane {*}[span [every_other $xs 1] 0.4] {*}$mm_d [every_other $xs 1]
 }
-# fold input: both mirror gates of a side on one track
+# join each side's mirror gates
 foreach dir {1 -1} {
-    set xs [list [expr {$dir * ($a2 - [half_width $MIRROR_L $FOLD_NF])}] [expr {$dir * ($a1 + [half_width $MIRROR_L $FOLD_NF])}]]
+    set h [half_width $MIRROR_L $FOLD_NF]
+    set xs [list [expr {$dir * ($a2 - $h)}] [expr {$dir * ($a1 + $h)}]]
     lane {*}[span $xs 0] $mm_g1 $mm_g2 {}
 }
 
-# ---- fold cascodes MKP2 MKP1 | MKN1 MKN2 with MCP MCN between ----------------------------------
+# ---- fold cascodes, quad drain cascodes between them ---------------------------------------------
 puts "out: fold cascodes and quad drain cascodes"
 set mk_top [expr {$mm_bot - $WELL_GAP}]
 set yk [expr {$mk_top - $NW_OVER - $RING_TOP - ($FOLD_W / 2.0 + 0.525)}]
@@ -394,21 +374,22 @@ set mk_bot [expr {$kb - $RING_X - $NW_OVER}]
 set mk_s [list [expr {$kt - 4.0}] [expr {$kt - 1.0}]]
 set mk_d [list [expr {$kb + 1.5}] [expr {$kb + 4.0}]]
 set kx [expr {[half_width $CASCODE_L $FOLD_NF] + $RING_X}]
-foreach c $COLUMNS {
+foreach c $columns {
     lassign $c cx dir src drn out
     set xs [device p $FOLD_W $CASCODE_L $FOLD_NF $cx $yk]
     nwell_ring [expr {$cx - $kx}] [expr {$kb - $RING_X}] [expr {$cx + $kx}] [expr {$mk_g2 + $RING_TOP}]
     lane [expr {$cx - $kx - 0.6}] [expr {$cx + $kx + 0.6}] {*}$mk_s \
         [concat [every_other $xs 0] [expr {$cx - $kx}] [expr {$cx + $kx}]]
-    # the drain lane reaches its drop, or the quad drain cascode for the fold input
+    # run the drain lane to its drop, and the fold input on to MCP or MCN
     set vias [every_other $xs 1]
     set ends [concat $vias [expr {$cx + $dir * $X_G}]]
     if {$out in {FP FN}} { lappend ends [expr {-$dir * $mc_d}]; lappend vias [expr {-$dir * $mc_d}] }
     lane {*}[span $ends 0.4] {*}$mk_d $vias
 }
+# join the four cascode gates on PK
 rect m2 [expr {$a2 - [half_width $CASCODE_L $FOLD_NF]}] $mk_g1 [expr {-$a2 + [half_width $CASCODE_L $FOLD_NF]}] $mk_g2
 
-# MCP and MCN side by side in one p-tap ring; their gates on one NC track
+# place MCP and MCN side by side in one ring
 set ym [expr {$yk - $MC_DROP}]
 lassign [stripe_y n $MC_W $ym] mb mt
 lassign [bar_y n $MC_W $ym] mc_g1 mc_g2
@@ -417,14 +398,14 @@ foreach dir {1 -1} {
     device n $MC_W $MC_L 1 [expr {-$dir * $MC_X}] $ym
     lane {*}[span [list [expr {-$dir * $mc_s}]] 0.45] {*}$mc_lane [list [expr {-$dir * $mc_s}]]
 }
-set mc_x [expr {$mc_d + 0.15 + $RING_X}]
+set mc_x [expr {$MC_X + [half_width $MC_L 1] + $RING_X}]
 ring mvpsd mvpsc [expr {-$mc_x}] [expr {$mb - $RING_X}] $mc_x [expr {$mc_g2 + $RING_TOP}]
 set mc_bot [expr {$mb - $RING_X - $TAPW / 2}]
+# join both gates on NC
 rect m2 [expr {-$mc_d + 0.165}] $mc_g1 [expr {$mc_d - 0.165}] $mc_g2
 
-# ---- R_L array, RKB array and the PK branch: x first, for the channel ---------------------------
-# R_L: a dummy, the interleaved strings, a dummy; each string from its output at the top of its
-# first segment to VSS at the top of its last
+# ---- x: R_L, RKB and the PK branch, for the channel ----------------------------------------------
+# chain each R_L string from its output to VSS, both at the top, between dummies
 set nrl [llength $RL_ORDER]
 set rl_strips [lrepeat [expr {$nrl + 2}] {D D}]
 foreach letter {P N} net {OUTP OUTN} {
@@ -436,15 +417,14 @@ set rl_x [expr {$x_left + $RING_RES + $RES_HW}]
 set x_outp [expr {$rl_x + [lsearch -index 0 $rl_strips OUTP] * $RES_P}]
 set x_outn [expr {$rl_x + [lsearch -index 0 $rl_strips OUTN] * $RES_P}]
 
-# RKB: four resistors in sixteen segments from VDD at the right to EK at the left, dummies at the ends
-set nrk 16
-set rk_strips [lrepeat [expr {$nrk + 2}] {D D}]
+# chain RKB from VDD at the right to EK at the left, between dummies
+set rk_strips [lrepeat [expr {$RK_STRIPS + 2}] {D D}]
 set positions {}
-for {set i $nrk} {$i >= 1} {incr i -1} { lappend positions $i }
+for {set i $RK_STRIPS} {$i >= 1} {incr i -1} { lappend positions $i }
 chain rk_strips $positions VDD EK 0 K
 set rk_x1 [expr {$x_right - [array_width [llength $rk_strips]]}]
 
-# PK branch: wells side by side from the left, ending at the right edge of the arrays
+# line up the PK wells, ending at the arrays' right edge
 set widths {}
 foreach w $PK_WELLS {
     lassign $w names net kind
@@ -455,7 +435,7 @@ foreach w $PK_WELLS {
     }
     lappend widths $width
 }
-set over_n [expr {$NW_OVER}]
+set over_n $NW_OVER
 set over_p [expr {$TAPW / 2}]
 set total [expr {([llength $PK_WELLS] - 1) * $WELL_GAP}]
 foreach w $PK_WELLS width $widths {
@@ -493,7 +473,11 @@ set ch_spans [list \
     [list DP [expr {$xo1 - $EDGE}] [expr {-$mc_s + 0.4}]] \
     [list NC [expr {$xo1 - $EDGE}] 0.4] \
     [list DN [expr {$xo1 - $EDGE}] [expr {$mc_s + 0.4}]]]
-lassign [tracks $ch_spans] nch ch_t
+# Keep each quad drain two tracks from its own side's output and NC between the drains.
+set ch_tracks {{OUTP PK} {} DP NC DN {} OUTN}
+set nch [llength $ch_tracks]
+set ch_t {}
+for {set t 0} {$t < $nch} {incr t} { foreach net [lindex $ch_tracks $t] { lappend ch_t $net $t } }
 set ch_top [expr {min($mk_bot, $mc_bot) - 1.0}]
 set ch_y [dict create]
 foreach {net t} $ch_t {
@@ -504,11 +488,11 @@ foreach {net t} $ch_t {
 }
 set y4 [expr {$ch_top - $nch * $TRACK_P - 1.0}]
 
-# ---- R_L array ------------------------------------------------------------------------------------
+# ---- R_L array -----------------------------------------------------------------------------------
 puts "out: R_L array"
 lassign [res_array $RL_SEG $x_left $y4 $rl_strips [dict create OUTP $x_outp OUTN $x_outn]] rl_ring rl_track
 
-# ---- PK branch over the RKB array -----------------------------------------------------------------
+# ---- PK branch over the RKB array ----------------------------------------------------------------
 puts "out: PK branch and RKB array"
 set maxw 0
 foreach d $PK_ROW { set maxw [expr {max($maxw, [lindex $d 2])}] }
@@ -534,8 +518,7 @@ foreach r $pk_rings {
     if {$kind eq "n"} { nwell_ring $x1 $y1 $x2 $y4 } else { ring mvpsd mvpsc $x1 $y1 $x2 $y4 }
 }
 set pk_bot [expr {$pb - $RING_X - $NW_OVER}]
-# lanes: VSS ties the p-tap ring on the upper lane; every other net joins its stripes, its own
-# wells' rings and its drop on the lower
+# join each net's stripes, ring ties and drop; VSS takes the upper lane, across the other nets
 set reach_pk [dict create EK $x_ek PK $x_pk4 VDD $x_vdd]
 foreach net [lsort -unique [lmap s $pk_stripes {lindex $s 0}]] {
     set xs [lmap s [lsearch -all -inline -index 0 $pk_stripes $net] {lindex $s 1}]
@@ -545,7 +528,7 @@ foreach net [lsort -unique [lmap s $pk_stripes {lindex $s 0}]] {
     if {[dict exists $reach_pk $net]} { lappend ends [dict get $reach_pk $net] }
     lane {*}[span $ends 0.4] {*}[expr {$net eq "VSS" ? $pk_l2 : $pk_l1}] [concat $xs $ties]
 }
-# gate tracks: KD over both NMOS; PB and PC out to the right edge
+# run KD over both NMOS gates, PB and PC out to the right edge
 foreach net {KD PB PC} {
     set bars [lsearch -all -inline -index 0 $pk_bars $net]
     set xs [concat {*}[lmap b $bars {lrange $b 1 2}]]
@@ -556,9 +539,11 @@ foreach net {KD PB PC} {
 }
 set pk_y [expr {([lindex $pk_l1 0] + [lindex $pk_l1 1]) / 2.0}]
 
-lassign [res_array $RK_SEG $rk_x1 [expr {$pk_bot - $ROW_GAP}] $rk_strips [dict create VDD $x_vdd EK $x_ek]] rk_ring rk_track
+# draw the RKB array under the PK branch
+set reach [dict create VDD $x_vdd EK $x_ek]
+lassign [res_array $RK_SEG $rk_x1 [expr {$pk_bot - $ROW_GAP}] $rk_strips $reach] rk_ring rk_track
 
-# ---- drops ----------------------------------------------------------------------------------------
+# ---- drops ---------------------------------------------------------------------------------------
 puts "out: drops"
 set s_y [expr {[lindex $mm_s 0] + 1.5}]
 set d_y [expr {[lindex $mm_d 0] + 1.5}]
@@ -566,7 +551,7 @@ set ks_y [expr {[lindex $mk_s 0] + 1.5}]
 set kd_y [expr {[lindex $mk_d 0] + 1.25}]
 set mm_bar [expr {($mm_g1 + $mm_g2) / 2.0}]
 set mk_bar [expr {($mk_g1 + $mk_g2) / 2.0}]
-foreach c $COLUMNS {
+foreach c $columns {
     lassign $c cx dir src drn out
     set ys [dict get $rm_track $src]
     drop [expr {$cx - $dir * $X_EP}] $ys $s_y [list $ys $s_y]
@@ -583,12 +568,13 @@ set mc_y [expr {([lindex $mc_lane 0] + [lindex $mc_lane 1]) / 2.0}]
 foreach net {DP NC DN} x [list [expr {-$mc_s}] 0 $mc_s] y0 [list $mc_y [expr {($mc_g1 + $mc_g2) / 2.0}] $mc_y] {
     drop $x $y0 [dict get $ch_y $net] [list $y0 [dict get $ch_y $net]]
     set yc [dict get $ch_y $net]
-    label_at $net m2 [expr {$xo1 - $EDGE}] [expr {$yc - $TRACK_H / 2}] [expr {$xo1 - $EDGE + 0.5}] [expr {$yc + $TRACK_H / 2}]
+    set x [expr {$xo1 - $EDGE}]
+    label_at $net m2 $x [expr {$yc - $TRACK_H / 2}] [expr {$x + 0.5}] [expr {$yc + $TRACK_H / 2}]
 }
 drop $x_pk4 [dict get $ch_y PK] $pk_y [list [dict get $ch_y PK] $pk_y]
 drop $x_ek $pk_y [dict get $rk_track EK] [list $pk_y [dict get $rk_track EK]]
 
-# outer substrate ring, VDD trunk and the output pins
+# ---- substrate ring and pins ---------------------------------------------------------------------
 set yo1 $OUTER
 set yo2 [expr {min([lindex $rl_ring 3], [lindex $rk_ring 3]) - $OUTER}]
 ring mvpsd mvpsc $xo1 $yo2 $xo2 $yo1
@@ -601,16 +587,17 @@ foreach net {OUTP OUTN} x [list $x_outp $x_outn] {
     label_at $net m3 [expr {$x - 0.3}] [expr {$yo2 - $EDGE}] [expr {$x + 0.3}] [expr {$yo2 - $EDGE + 0.5}]
 }
 
-# straps from the inner p-tap rings to the substrate ring, which is VSS
+# strap the inner p-tap rings to the substrate ring
 rect m1 -0.25 [lindex $rm_ring 1] 0.25 $yo1
 rect m1 [expr {$x_left + 4.0}] $yo2 [expr {$x_left + 4.5}] [lindex $rl_ring 3]
 rect m1 [expr {$x_right - 4.5}] $yo2 [expr {$x_right - 4.0}] [lindex $rk_ring 3]
 set r [lsearch -inline -index 1 $pk_rings p]
 set x [expr {([lindex $r 2] + [lindex $r 3]) / 2.0}]
 rect m1 [expr {$x - 0.25}] [lindex $rk_ring 1] [expr {$x + 0.25}] [expr {$pb - $RING_X}]
-label_at VSS m1 [expr {$xo1 + 10}] [expr {$yo2 - 0.1}] [expr {$xo1 + 12}] [expr {$yo2 + 0.1}]
+rect m1 [expr {$xo1 + 10}] [expr {$yo2 - $EDGE}] [expr {$xo1 + 12}] $yo2
+label_at VSS m1 [expr {$xo1 + 10}] [expr {$yo2 - $EDGE}] [expr {$xo1 + 12}] [expr {$yo2 - $EDGE + 0.4}]
 
-# ---- write ----------------------------------------------------------------------------------------
+# ---- write ---------------------------------------------------------------------------------------
 select top cell
 set b [box values]
 set w [magic::i2u [expr {[lindex $b 2] - [lindex $b 0]}]]

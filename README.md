@@ -102,11 +102,14 @@ work:
 | feedthrough at Z = 0.4 V, `make mcz` (printed, outside CI) | | +3.83% of FS | tt, 30 samples | extracted core | against the multiplier's 3% |
 
 `signoff run signoff/core.toml` judges the drawn core alone: DRC with the kit's KLayout deck and
-Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted layout fault. The
-run of `signoff/nowlan_quad.toml` caught its two planted circuit faults: the bias OTA without its
-Miller capacitor fails ota_phase_margin, and the X diodes drawn at 0.5 um fail x_slope_match. The
-run of `signoff/divider.toml` caught its planted fault: the X transconductor left on PB fails
-divider_gain_z04. Figures not met, and parts not built yet, are listed in `signoff/pending`.
+Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted layout fault.
+`signoff run signoff/out.toml` judges the drawn output stage alone: DRC, LVS against
+`xschem/out.sch`, its area and the row fold_gain, whose block bench takes its drive from the whole
+multiplier's operating point. The run of `signoff/nowlan_quad.toml` caught its two planted circuit
+faults: the bias OTA without its Miller capacitor fails ota_phase_margin, and the X diodes drawn at
+0.5 um fail x_slope_match. The run of `signoff/divider.toml` caught its planted fault: the X
+transconductor left on PB fails divider_gain_z04. Figures not met, and parts not built yet, are
+listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -117,7 +120,8 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The last runs of `signoff/nowlan_quad.toml`, `signoff/divider.toml` and `signoff/core.toml`
 (2026-12-25) ended in SIGNOFF PASS, with every row of the locked limits met at every corner, the
-lock comparison passed and every planted fault caught. No `--release` run was made of this state.
+lock comparison passed and every planted fault caught. The last run of `signoff/out.toml`
+(2026-12-25) ended in SIGNOFF PASS as well. No `--release` run was made of this state.
 
 | Corner | Process | VDD | Temperature | R and C |
 |---|---|---|---|---|
@@ -137,7 +141,7 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make sim` | netlists the cells, draws the core and runs the product transient at tt, printing `product_error_pct` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make blocks` | the block testbenches of bias, zconv, gm and core at tt |
-| `make layout` | draws the core in Magic (`layout/core.tcl`) into `build/layout/core.gds` |
+| `make layout` | draws the core and the output stage in Magic (`layout/core.tcl`, `layout/out.tcl`) into `build/layout/` |
 | `make gmid` | gm/ID of the core devices at each corner and the divider's density budget, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
 | `make mcz` | 30-sample mismatch run of the divider at Z = 0.4 V, tt, added to `doc/mismatch.md` |

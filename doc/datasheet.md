@@ -190,6 +190,12 @@ settles as the weak diode gates move to their levels.
 The drawn core: the X diode pair, the quad, the Y diode pair and the lower pair, each pair in its
 own p-well with dummies at the row ends, common-centroid (`layout/core.tcl`).
 
+![Drawn output stage](plots/out_layout.png)
+
+The drawn output stage: the fold degeneration array at the top, the fold mirrors and cascodes with
+the quad drain cascodes between the two sides, and at the bottom the interleaved R_L strings
+beside the PK branch and its resistors (`layout/out.tcl`).
+
 The curves are drawn by `scripts/plots.py` from the files of a sign-off run and of `make mc200`
 (`make plots` after `make test` and `make mc200`).
 

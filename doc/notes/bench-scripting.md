@@ -3,6 +3,10 @@
 - `wrdata dc_$vy.txt` reads the variable `vy.txt`. The benches write files without an extension.
 - Vectors made with `let` after an `op` are not visible after the next analysis, because each
   analysis opens a new plot. Values carried across analyses are kept in `set` variables.
+- A vector named like a node is read as that node's voltage once a later analysis has made its
+  plot: the out bench's R_L reference, `let rl` after an `op`, came back after the `tran` as the
+  node rl, so the bench printed that voltage in place of R_L. It now reads the reference from the
+  transient itself.
 - A command bench's output is read for `name = number` lines, so the measurement scripts print
   progress without an equals sign.
 - A sweep whose stop is computed in the deck can lose its last point: `set` keeps six digits, so
