@@ -104,12 +104,13 @@ work:
 `signoff run signoff/core.toml` judges the drawn core alone: DRC with the kit's KLayout deck and
 Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted layout fault.
 `signoff run signoff/out.toml` judges the drawn output stage alone: DRC, LVS against
-`xschem/out.sch`, its area and the row fold_gain, whose block bench takes its drive from the whole
-multiplier's operating point. The run of `signoff/nowlan_quad.toml` caught its two planted circuit
-faults: the bias OTA without its Miller capacitor fails ota_phase_margin, and the X diodes drawn at
-0.5 um fail x_slope_match. The run of `signoff/divider.toml` caught its planted fault: the X
-transconductor left on PB fails divider_gain_z04. Figures not met, and parts not built yet, are
-listed in `signoff/pending`.
+`xschem/out.sch`, its area, the row fold_gain, whose block bench takes its drive from the whole
+multiplier's operating point, and its planted fault, DP and DN swapped in the schematic and the
+drawing alike, which fold_gain catches at -200%. The run of `signoff/nowlan_quad.toml` caught its
+two planted circuit faults: the bias OTA without its Miller capacitor fails ota_phase_margin, and
+the X diodes drawn at 0.5 um fail x_slope_match. The run of `signoff/divider.toml` caught its
+planted fault: the X transconductor left on PB fails divider_gain_z04. Figures not met, and parts
+not built yet, are listed in `signoff/pending`.
 
 ## Sign-off
 

@@ -329,6 +329,10 @@ the kit. The row takes the side farther from k R_L, within +-0.5% (same run, ext
 | ss_hot | -0.001% | 0 mV | 916 ns | 90.6 kohm | 1.428 V |
 | ff_cold | -0.017% | 0 mV | 626 ns | 62.7 kohm | 1.426 V |
 
+The planted fault `tests/faults/out_drains_swapped.patch` labels DP and DN the other way round in
+the schematic and in the drawing alike, which LVS cannot see. fold_gain reads -200% at every
+corner (the fault run of the same sign-off).
+
 Wiring capacitance of the extracted cell, to every other net in fF (same run, extracted layout;
 joints are the nets between resistor segments). The device capacitances are in the models:
 
