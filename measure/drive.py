@@ -2,7 +2,7 @@
 
 A bench that stands in for a cell's neighbours takes its bias from the whole multiplier at the same
 corner, in its own run. The operating point is written as .param lines into drive.spice:
-v_NET for every net of the top cell and i_INSTANCE_PIN for the current into every signal pin of
+v_NET for every net of the top cell, v_INSTANCE_NET for a few nets inside cells, and i_INSTANCE_PIN for the current into every signal pin of
 every instance (SPICE sign), and the bench includes that file.
 """
 
@@ -19,6 +19,8 @@ SCHEMATICS = "build/xschem"
 # Supply and bias pins carry no probe: zero-volt sources on them sent the operating point from
 # dynamic to true gmin stepping (4 minutes instead of 2 s at tt), and no bench needs their currents.
 UNPROBED = {"vdd", "vss", "pb", "pc", "pbz", "nc", "en", "vref", "z", "inp", "inn"}
+# nets inside cells that a bench needs, printed as v_INSTANCE_NET
+INNER = {"xgmx": ("sp", "sn"), "xgmy": ("sp", "sn")}
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -155,6 +157,11 @@ def operating_point_deck(header, netlist, root, point):
         value = "0" if node == "0" else f"v({node})"
         control.append(f"let v_{net} = {value}")
         prints.append(f"v_{net}")
+    for instance, inner in INNER.items():
+        if any(found == instance for found, _, _ in instances):
+            for net in inner:
+                control.append(f"let v_{instance}_{net} = v({path}.{instance}.{net})")
+                prints.append(f"v_{instance}_{net}")
     for parameter, source in probes:
         control.append(f"let {parameter} = i(v.{path}.{source})")
         prints.append(parameter)

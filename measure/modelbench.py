@@ -168,6 +168,8 @@ def compose(name, header, netlist, root):
     if uses_harness(deck):
         parts.append(without_includes((root / "netlist" / "nowlan_quad.spice").read_text()))
         parts.append(without_includes((root / "benches" / "harness.spice").read_text()))
+    if any(line.split()[:2] == [".include", "drive.spice"] for line in deck.splitlines()):
+        parts.append(".include drive.spice")
     parts.append(without_includes(deck))
     return "\n".join(parts) + "\n"
 
@@ -216,7 +218,10 @@ def main(argv=None):
     header = str(Path(header).resolve())
     netlist = str(Path(netlist).resolve())
 
-    # block runs, then the parameters
+    # block runs on the drive of the whole multiplier's operating point, then the parameters
+    from .drive import write_drive
+    print(f"modelbench: operating point at {corner}", flush=True)
+    write_drive(folder, header, netlist, root)
     logs = {}
     for name in DECKS:
         print(f"modelbench: {name} at {corner}", flush=True)

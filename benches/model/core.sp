@@ -1,35 +1,39 @@
 * diode pairs with the pairs they drive
 
+.include drive.spice
 vdd vdd 0 {vdd}
-.param iu=9.6u
+
+* currents and levels of the multiplier's operating point; m_y is the Y modulation at full scale
+.param iox='(i_xcore_ax + i_xcore_bx)/2' ioy='(i_xcore_ay + i_xcore_by)/2'
+.param iee='-i_xcore_tail' ib='-(i_xcore_s1 + i_xcore_s2)/2' my=0.5952
 
 * drive x = y = v(s) on both diode pairs, at v(z) times the diode currents of the multiplier
 vs s 0 0
 vz z 0 1
 
 * X diodes into the quad, lower pair off, quad sources fed the lower pair's currents at Y = +FS plus I_B
-bax vdd ax i='iu*v(z)*(1+v(s))'
-bbx vdd bx i='iu*v(z)*(1-v(s))'
-vsx sx 0 0.642
-is1 s1 0 {2.83*iu}
-is2 s2 0 {1.17*iu}
-vdp dp 0 1.00
-vdn dn 0 1.00
+bax vdd ax i='iox*v(z)*(1+v(s))'
+bbx vdd bx i='iox*v(z)*(1-v(s))'
+vsx sx 0 {v_sx}
+is1 s1 0 {iee*(1+my)/2 + ib}
+is2 s2 0 {iee*(1-my)/2 + ib}
+vdp dp 0 {v_dp}
+vdn dn 0 {v_dn}
 xcorex vdd ax bx sx 0 0 0 0 dp dn s1 s2 core
 
 * Y diodes into the lower pair. The quad, its X diodes driven to x = 0.999, carries the S1 drain to
 * vl1 and the S2 drain to vl2, so each lower drain sits at its quad source level as in the multiplier.
-bay vdd ay i='2.8*iu*v(z)*(1+v(s))'
-bby vdd by i='2.8*iu*v(z)*(1-v(s))'
-vsy sy 0 0.350
-itail tail 0 {2.8*iu}
-bqa vdd qa i='1.999*iu'
-bqb vdd qb i='0.001*iu'
-vsq sq 0 0.642
-ib1 l1 0 {0.6*iu}
-ib2 l2 0 {0.6*iu}
-vl1 lq1 0 1.00
-vl2 lq2 0 1.00
+bay vdd ay i='ioy*v(z)*(1+v(s))'
+bby vdd by i='ioy*v(z)*(1-v(s))'
+vsy sy 0 {v_sy}
+itail tail 0 {iee}
+bqa vdd qa i='1.999*iox'
+bqb vdd qb i='0.001*iox'
+vsq sq 0 {v_sx}
+ib1 l1 0 {ib}
+ib2 l2 0 {ib}
+vl1 lq1 0 {v_dp}
+vl2 lq2 0 {v_dn}
 xcorey vdd qa qb sq ay by sy tail lq1 lq2 l1 l2 core
 
 .control

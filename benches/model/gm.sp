@@ -1,4 +1,5 @@
 * transconductor characterisation
+.include drive.spice
 
 vdd vdd 0 {vdd}
 
@@ -19,13 +20,13 @@ en inn_s 0 vol='1.5-v(d)/2'
 rp inp_s inp 10k
 rn inn_s inn 10k
 
-* outputs held at the diode levels of the core at zero input, tt. The Z = 0.4 V sweep keeps them,
+* outputs held at the diode levels of the multiplier at zero input. The Z = 0.4 V sweep keeps them,
 * although the diodes then sit up to 130 mV lower, because the output currents move by less than
 * 10 ppm over that range.
-vax ax 0 1.24
-vbx bx 0 1.24
-vay ay 0 1.14
-vby by 0 1.14
+vax ax 0 {v_ax}
+vbx bx 0 {v_bx}
+vay ay 0 {v_ay}
+vby by 0 {v_by}
 xgmx vdd 0 pbz pc inp inn ax bx gmx
 xgmy vdd 0 pbz pc inp inn ay by gm
 

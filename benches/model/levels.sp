@@ -1,4 +1,5 @@
 * tail and standing currents
+.include drive.spice
 
 vdd vdd 0 {vdd}
 vref_source vref_s 0 1.2
@@ -6,16 +7,16 @@ rref vref_s vref 1k
 ren vdd en 10k
 xbias vdd 0 vref en pb pc nc bias
 
-* nodes held at their levels at zero input, tt
-vtail tail 0 0.350
-vs1 s1 0 0.641
-vs2 s2 0 0.641
-vsx sx 0 0.642
-vsy sy 0 0.350
-vax ax 0 1.24
-vbx bx 0 1.24
-vay ay 0 1.14
-vby by 0 1.14
+* nodes held at the multiplier's levels at zero input
+vtail tail 0 {v_tail}
+vs1 s1 0 {v_s1}
+vs2 s2 0 {v_s2}
+vsx sx 0 {v_sx}
+vsy sy 0 {v_sy}
+vax ax 0 {v_ax}
+vbx bx 0 {v_bx}
+vay ay 0 {v_ay}
+vby by 0 {v_by}
 xlevels vdd 0 pb pc sx sy tail en ax bx ay by s1 s2 pb levels
 
 .control

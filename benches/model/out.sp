@@ -1,16 +1,16 @@
 * fold transresistance
+.include drive.spice
 
 vdd vdd 0 {vdd}
-.param iu=9.6u
 vref_source vref_s 0 1.2
 rref vref_s vref 1k
 ren vdd en 10k
 xbias vdd 0 vref en pb pc nc bias
 
-* quad drain currents I_EE/2 + I_B +- v(d)/2
+* quad drain currents of the multiplier's operating point, +- v(d)/2
 vd d 0 0
-bdp dp 0 i='1.6*iu+v(d)/2'
-bdn dn 0 i='1.6*iu-v(d)/2'
+bdp dp 0 i='i_xcore_dp+v(d)/2'
+bdn dn 0 i='i_xcore_dn-v(d)/2'
 xout vdd 0 pb pc nc dp dn outp outn out
 cloadp outp 0 2p
 cloadn outn 0 2p
