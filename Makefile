@@ -72,6 +72,7 @@ blocks: netlist
 	  mkdir -p build/blocks/$$block; \
 	  printf '.lib %s tt\n.temp 27\n.param vdd=5\n' "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" > build/blocks/$$block/corner.spice; \
 	  echo "block bench $$block"; \
+	  $(PYTHON) -m measure.drive --header build/blocks/$$block/corner.spice --netlist "" --out build/blocks/$$block || exit 1; \
 	  (cd build/blocks/$$block && ngspice -b ../../../benches/blocks/$${block}_tb.sp > $${block}_tb.log 2>&1) || exit 1; \
 	  $(PYTHON) -m measure.data build/blocks/$$block/$${block}_tb.log || { echo "block bench $$block: ngspice error"; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$block/$${block}_tb.log || { echo "block bench $$block printed no figures"; exit 1; }; \

@@ -14,7 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.data import ngspice_errors  # noqa: E402
+from measure.data import DataError, ngspice_errors  # noqa: E402
+from measure.drive import write_drive  # noqa: E402
 CONFIG = ROOT / "signoff" / "nowlan_quad.toml"
 LIMITS = ROOT / "signoff" / "nowlan_quad.limits.toml"
 KIT = Path("sky130A") / "libs.tech" / "combined"
@@ -142,6 +143,9 @@ def compose(bench, header, netlists=()):
                 deck += header
                 placed = True
                 continue
+            if path == "drive.spice":
+                deck.append(line)
+                continue
             if not os.path.isabs(path):
                 path = os.path.normpath(bench.base / path)
             if not Path(path).is_file():
@@ -232,6 +236,14 @@ def run(bench, corner, folder, netlists, rows):
     # match the simulator settings of the sign-off runs; nested includes are read from the project root
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                        f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+    # take a stand-in drive from the whole multiplier at the same corner
+    if any(line.split()[:2] == [".include", "drive.spice"] for line in deck):
+        (folder / "header.spice").write_text("\n".join(corner_header(corner)) + "\n")
+        try:
+            write_drive(folder, str(folder / "header.spice"), "", ROOT)
+        except DataError as error:
+            raise CrossingError(f"drive: {error}") from None
 
     # keep the streams apart, because interleaved output can split a printed line
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:

@@ -1,47 +1,38 @@
 * core, levels and out bench
 .include corner.spice
+.include drive.spice
 .include ../../xschem/core.spice
 .include ../../xschem/levels.spice
 .include ../../xschem/out.spice
 
-.param iu=9.6u vnc=2.235
+* diode currents and bias of the multiplier's operating point
+.param iu='(i_xcore_ax + i_xcore_bx)/2' iuy='(i_xcore_ay + i_xcore_by)/2' iee='-i_xcore_tail'
 .csparam iu=iu
-
-* unit pair of the bias stand-in
-.subckt unitpair vdd pb pc d
-XMB m pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XMC d pc m vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-.ends
+.csparam iuy=iuy
+.csparam iee=iee
 
 * supplies, with ammeters for levels and out
 VDD vdd 0 {vdd}
 VLEVELS vdd vdd_levels 0
 VOUT vdd vdd_out 0
 
-* bias stand-in
-XB1 vdd pb pc pb unitpair
-XB2 vdd pb pc pb unitpair
-XB3 vdd pb pc pb unitpair
-XB4 vdd pb pc pb unitpair
-XB5 vdd pb pc pb unitpair
-IREF pb 0 {iu}
-EPC pc 0 vol='v(pb)-0.81'
-* NC puts DP and DN near 1.05 V at zero input
-VNC nc 0 {vnc}
+* bias of the multiplier's operating point
+VPB pb 0 {v_pb}
+VPC pc 0 {v_pc}
+VPBZ pbz 0 {v_pbz}
+VNC nc 0 {v_nc}
 
-* gm stand-ins at the diode currents: X at I_U with 1 uA a volt of ix, Y at 2.8 I_U with 2 uA a volt of iy
+* gm stand-ins at the multiplier's diode currents, with 1 uA a volt of ix on X and 2 uA a volt of iy on Y
 VIX ix 0 0
 VIY iy 0 0 ac 1
 BAX vdd ax I=iu+v(ix)*1e-6
 BBX vdd bx I=iu-v(ix)*1e-6
-BAY vdd ay I=2.8*iu+v(iy)*2e-6
-BBY vdd by I=2.8*iu-v(iy)*2e-6
+BAY vdd ay I=iuy+v(iy)*2e-6
+BBY vdd by I=iuy-v(iy)*2e-6
 
 * cells under test
 XCORE vdd ax bx sx ay by sy tail dp dn s1 s2 core
-XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by s1 s2 pb levels
+XLEVELS vdd_levels 0 pb pc sx sy tail_sink vdd_levels pre_ax pre_bx pre_ay pre_by s1 s2 pbz levels
 XOUT vdd_out 0 pb pc nc dp_fold dn_fold outp outn out
 VTAIL tail tail_sink 0
 VDP dp_fold dp 0
@@ -64,11 +55,10 @@ echo "core_tb: operating point at zero input"
 op
 let ru = -1/i(vru)
 let rload = 6*ru
-let iee = 2.8*iu
 let ilevels = i(vlevels)
 let iout = i(vout)
 print ru rload v(sx) v(sy) v(tail) v(dp) v(xout.fp) v(outp) v(outn)
-echo "tail sink error against 2.8*I_U (%), quad drain currents (uA):"
+echo "tail sink error against the multiplier's I_EE (%), quad drain currents (uA):"
 print (i(vtail)/iee - 1)*100 i(vdp)*1e6 i(vdn)*1e6
 echo "supply current, levels and out (uA):"
 print ilevels*1e6 iout*1e6 (ilevels+iout)*1e6
@@ -89,7 +79,7 @@ foreach iy -8 -4 0 4 8
   alter viy dc=$iy
   dc vix -8 8 0.5
   let x = v(ix)*1e-6/iu
-  let y = $iy*2e-6/(2.8*iu)
+  let y = $iy*2e-6/iuy
   let diff = v(outp) - v(outn)
   let ideal = $rloadvalue*$ieevalue*x*y
   let quad = v(dp) - v(s1)

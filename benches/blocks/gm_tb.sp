@@ -1,25 +1,17 @@
 * gm block testbench
 .include corner.spice
+.include drive.spice
 .include ../../xschem/gm.spice
 
 * supplies
 vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
 .csparam vsupply=vdd
+.param io='-(i_xgmy_iop + i_xgmy_ion)/2'
+.csparam io=io
 
-* bias stand-in, master of five unit pairs
-xmb1 mid1 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmc1 pb pc mid1 vddb sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmb2 mid2 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmc2 pb pc mid2 vddb sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmb3 mid3 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmc3 pb pc mid3 vddb sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmb4 mid4 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmc4 pb pc mid4 vddb sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmb5 mid5 pb vddb vddb sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xmc5 pb pc mid5 vddb sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-iu pb 0 9.6u
-epc pc 0 vol='v(pb)-0.81'
+* bias of the multiplier's operating point; the transconductors take PBZ on their PB port
+vpb pb 0 {v_pbz}
+vpc pc 0 {v_pc}
 
 * differential input about 1.5 V, 10 kohm per pin
 vd vd 0 dc 0 ac 1
@@ -31,7 +23,7 @@ rn inns inn 10k
 * diode loads, eight units of L = 2 um a side: four times the Y diode pair's W/L
 vmp iop lp 0
 vmn ion ln 0
-vsrc src 0 0.65
+vsrc src 0 {v_sy}
 xlp1 lp lp src 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=2 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 nrd=0.00029 nrs=0.00029
 xlp2 lp lp src 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=2 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 nrd=0.00029 nrs=0.00029
 xlp3 lp lp src 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=2 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 nrd=0.00029 nrs=0.00029
@@ -50,8 +42,8 @@ xln7 ln ln src 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=2 nf=10 ad=145 as=174 pd=
 xln8 ln ln src 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=2 nf=10 ad=145 as=174 pd=1002.9 ps=1203.48 nrd=0.00029 nrs=0.00029
 
 * R_DEG replica across 1 V at the source-node common mode
-vra ra 0 3.08
-vrb rb 0 2.08
+vra ra 0 {v_xgmy_sp+0.5}
+vrb rb 0 {v_xgmy_sp-0.5}
 xr1 ra r1 0 sky130_fd_pr__res_high_po_2p85 L=109 mult=1
 xr2 r1 r2 0 sky130_fd_pr__res_high_po_2p85 L=109 mult=1
 xr3 r2 r3 0 sky130_fd_pr__res_high_po_2p85 L=109 mult=1
@@ -84,7 +76,7 @@ dc vd -1 1 0.01
 let ig = i(vmp) - i(vmn)
 let rdeg = 1/i(vrb)[0]
 let err = ig*rdeg/(4*v(vd)) - 1
-let sumerr = (i(vmp) + i(vmn))/(2*26.88u) - 1
+let sumerr = (i(vmp) + i(vmn))/(2*io) - 1
 meas dc gm_err_m1 find err at=-1
 meas dc gm_err_m05 find err at=-0.5
 meas dc gm_err_p05 find err at=0.5
