@@ -1,6 +1,7 @@
 """Known answers of the operating-point drive."""
 
 import textwrap
+from pathlib import Path
 
 import pytest
 
@@ -136,3 +137,34 @@ def test_printed_values_reads_each_once():
 def test_parse_point_rejects_garbled(point):
     with pytest.raises(DataError):
         drive.parse_point(point)
+
+
+# benches that stand in for a cell's neighbours
+
+PROJECT_CELLS = {"bias", "zconv", "gmx", "gm", "core", "levels", "out"}
+
+# these feed their cells from the real bias and converter, and load them with unit copies alone
+REAL_NEIGHBOURS = {"benches/blocks/bias_tb.sp", "benches/blocks/zconv_tb.sp"}
+
+
+def instances(text):
+    """Subcircuit names that a deck instantiates."""
+    return {line.split()[-1].lower() for line in drive.join_lines(text)
+            if line.split() and line.split()[0].lower().startswith("x")}
+
+
+def test_stand_in_benches_take_the_drive():
+    root = Path(__file__).resolve().parent.parent
+    decks = sorted((root / "benches").rglob("*.sp"))
+    assert decks
+    checked = 0
+    for deck in decks:
+        name = str(deck.relative_to(root))
+        text = deck.read_text()
+        used = instances(text)
+        if "harness" in used or not used & PROJECT_CELLS or name in REAL_NEIGHBOURS:
+            continue
+        includes = [line.split()[1] for line in text.splitlines() if line.split()[:1] == [".include"]]
+        assert "drive.spice" in includes, f"{name} stands in for neighbours with typed values"
+        checked += 1
+    assert checked >= 6
