@@ -662,3 +662,45 @@ C {lab_pin.sym} 1220 2370 0 0 {name=l1810 lab=DRIVE}
 C {lab_pin.sym} 1220 2430 0 0 {name=l1811 lab=VSS}
 C {lab_pin.sym} 1220 2400 0 0 {name=l1812 lab=VSS}
 T {stage 2, 2 load units} 1231.25 2426 0 0 0.2 0.2 {}
+C {code_shown.sym} 4230 -400 0 0 {name=wiring only_toplevel=false value="* estimated wiring of the nets inside the cell, 10 fF each
+cw_comp COMP VSS 10f
+cw_drive DRIVE VSS 10f
+cw_en_buf EN_BUF VSS 10f
+cw_en_n EN_N VSS 10f
+cw_kick KICK VSS 10f
+cw_master_mid1 MASTER_MID1 VSS 10f
+cw_master_mid2 MASTER_MID2 VSS 10f
+cw_master_mid3 MASTER_MID3 VSS 10f
+cw_master_mid4 MASTER_MID4 VSS 10f
+cw_master_mid5 MASTER_MID5 VSS 10f
+cw_mirror MIRROR VSS 10f
+cw_nc_src NC_SRC VSS 10f
+cw_pc_s1 PC_S1 VSS 10f
+cw_pc_s2 PC_S2 VSS 10f
+cw_pc_s3 PC_S3 VSS 10f
+cw_pc_s4 PC_S4 VSS 10f
+cw_pc_s5 PC_S5 VSS 10f
+cw_rb1 RB1 VSS 10f
+cw_rb2 RB2 VSS 10f
+cw_rb3 RB3 VSS 10f
+cw_rb4 RB4 VSS 10f
+cw_rb5 RB5 VSS 10f
+cw_rb6 RB6 VSS 10f
+cw_rb7 RB7 VSS 10f
+cw_rb8 RB8 VSS 10f
+cw_rb9 RB9 VSS 10f
+cw_replica_mid1 REPLICA_MID1 VSS 10f
+cw_rn1 RN1 VSS 10f
+cw_rn2 RN2 VSS 10f
+cw_rn3 RN3 VSS 10f
+cw_rn4 RN4 VSS 10f
+cw_rn5 RN5 VSS 10f
+cw_rn6 RN6 VSS 10f
+cw_rn7 RN7 VSS 10f
+cw_rtop RTOP VSS 10f
+cw_stage1 STAGE1 VSS 10f
+cw_stage2_mid1 STAGE2_MID1 VSS 10f
+cw_stage2_mid2 STAGE2_MID2 VSS 10f
+cw_tail TAIL VSS 10f
+cw_tail_mid1 TAIL_MID1 VSS 10f
+cw_tail_mid2 TAIL_MID2 VSS 10f"}

@@ -428,3 +428,26 @@ C {lab_pin.sym} 7040 0 0 0 {name=l1823 lab=CF}
 C {lab_pin.sym} 7080 0 0 1 {name=l1824 lab=VDD}
 T {28 MPFD: 2 I_O of Y
 is 28 units} 7091.25 26 0 0 0.2 0.2 {}
+C {code_shown.sym} 7380 -400 0 0 {name=wiring only_toplevel=false value="* estimated wiring of the nets inside the cell, 10 fF each
+cw_bd BD VSS 10f
+cw_bd_1 BD_1 VSS 10f
+cw_bd_2 BD_2 VSS 10f
+cw_bd_3 BD_3 VSS 10f
+cw_bm BM VSS 10f
+cw_br BR VSS 10f
+cw_bs1 BS1 VSS 10f
+cw_bs1_1 BS1_1 VSS 10f
+cw_bs1_2 BS1_2 VSS 10f
+cw_bs1_3 BS1_3 VSS 10f
+cw_bs2 BS2 VSS 10f
+cw_bs2_1 BS2_1 VSS 10f
+cw_bs2_2 BS2_2 VSS 10f
+cw_bs2_3 BS2_3 VSS 10f
+cw_cf CF VSS 10f
+cw_fm FM VSS 10f
+cw_fx FX VSS 10f
+cw_pre PRE VSS 10f
+cw_pre_1 PRE_1 VSS 10f
+cw_tg TG VSS 10f
+cw_timer TIMER VSS 10f
+cw_tm TM VSS 10f"}

@@ -271,3 +271,39 @@ C {lab_pin.sym} 2840 310 0 1 {name=l153 lab=DRIVE}
 C {lab_pin.sym} 2840 370 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 2800 340 0 0 {name=l155 lab=EN_N}
 C {lab_pin.sym} 2840 340 0 1 {name=l156 lab=VSS}
+C {code_shown.sym} 3140 -400 0 0 {name=wiring only_toplevel=false value="* estimated wiring of the nets inside the cell, 10 fF each
+cw_comp COMP VSS 10f
+cw_drive DRIVE VSS 10f
+cw_en_n EN_N VSS 10f
+cw_mid1 MID1 VSS 10f
+cw_mid2 MID2 VSS 10f
+cw_mirror MIRROR VSS 10f
+cw_rb1 RB1 VSS 10f
+cw_rb10 RB10 VSS 10f
+cw_rb11 RB11 VSS 10f
+cw_rb12 RB12 VSS 10f
+cw_rb13 RB13 VSS 10f
+cw_rb14 RB14 VSS 10f
+cw_rb15 RB15 VSS 10f
+cw_rb16 RB16 VSS 10f
+cw_rb17 RB17 VSS 10f
+cw_rb18 RB18 VSS 10f
+cw_rb19 RB19 VSS 10f
+cw_rb2 RB2 VSS 10f
+cw_rb20 RB20 VSS 10f
+cw_rb21 RB21 VSS 10f
+cw_rb22 RB22 VSS 10f
+cw_rb23 RB23 VSS 10f
+cw_rb24 RB24 VSS 10f
+cw_rb3 RB3 VSS 10f
+cw_rb4 RB4 VSS 10f
+cw_rb5 RB5 VSS 10f
+cw_rb6 RB6 VSS 10f
+cw_rb7 RB7 VSS 10f
+cw_rb8 RB8 VSS 10f
+cw_rb9 RB9 VSS 10f
+cw_rtop RTOP VSS 10f
+cw_stage1 STAGE1 VSS 10f
+cw_stage2_mid STAGE2_MID VSS 10f
+cw_tail TAIL VSS 10f
+cw_tail_mid TAIL_MID VSS 10f"}
