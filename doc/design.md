@@ -333,7 +333,7 @@ The planted fault `tests/faults/out_drains_swapped.patch` labels DP and DN the o
 the schematic and in the drawing alike, which LVS cannot see. fold_gain reads -200% at every
 corner (the fault run of the same sign-off). The whole run takes about 28 s on two jobs: DRC 12 s,
 LVS 5 s, extraction 5 s, the row's benches 15 s and the fault 12 s (`signoff run signoff/out.toml
--j 2` of 2026-12-25, alone on the machine).
+-j 2` of 2026-12-25, run by itself).
 
 Wiring capacitance of the extracted cell, to every other net in fF (same run, extracted layout;
 joints are the nets between resistor segments). The device capacitances are in the models:
