@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim test unit signoff gmid parameters clean
+.PHONY: all netlist layout extracted sim test unit signoff gmid parameters clean
 
 all: netlist
 
@@ -36,8 +36,19 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@grep '^$*:' build/layout/$*.log
 
+# Magic's extraction of each drawn cell, with its parallel fingers merged into one device each, so
+# that the whole multiplier's benches evaluate 91 transistors instead of 558 (layout/fingers.py)
+EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/fingers.py
+	@mkdir -p build/logs
+	signoff extract signoff/$*.toml $* > build/logs/extract_$*.log 2>&1 || { cat build/logs/extract_$*.log; exit 1; }
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
+
 # main job: the product transient at the typical corner
-sim: netlist layout
+sim: netlist layout extracted
 	signoff sim signoff/nowlan_quad.toml tran --corner tt
 
 unit:
@@ -48,7 +59,7 @@ unit:
 # jobs serve each of them; the divider's run gets four, one a corner, and the multiplier's the rest.
 SIGNOFF_CORES ?= 8
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	@mkdir -p build/logs; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -63,7 +74,7 @@ signoff: netlist layout
 	done; \
 	exit $$status
 
-test: netlist layout unit signoff
+test: netlist layout extracted unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
@@ -92,7 +103,7 @@ MISMATCH_CORNERS := tt ss_cold
 
 .PHONY: mc200 mcz linecycle crossings
 
-mc200: netlist layout
+mc200: netlist layout extracted
 	@mkdir -p build/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
 	  echo "mc200: 200 samples at $$corner"; \
@@ -121,7 +132,7 @@ MCZ_SAMPLES := 30
 MCZ_JOBS ?=
 MCZ_SIM = signoff sim signoff/divider.toml mcz --corner tt --samples $(MCZ_SAMPLES) --out build/mismatch/z04$(if $(MCZ_JOBS), -j $(MCZ_JOBS))
 
-mcz: netlist layout
+mcz: netlist layout extracted
 	@mkdir -p build/mismatch
 	@echo "mcz: $(MCZ_SAMPLES) samples at tt, Z = 0.4 V"
 	@$(MCZ_SIM) > build/mismatch/z04.txt 2>&1 || \
@@ -134,7 +145,7 @@ mcz: netlist layout
 # No row asks for the linecycle testbench, so CI never runs it.
 LINECYCLE_CORNERS := tt ss_cold
 
-linecycle: netlist layout
+linecycle: netlist layout extracted
 	@mkdir -p build/linecycle
 	@for corner in $(LINECYCLE_CORNERS); do \
 	  echo "linecycle: one rectified cycle at $$corner"; \
