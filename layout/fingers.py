@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Parallel fingers of an extracted cell merged into one device: python3 layout/fingers.py IN OUT.
-
-Magic extracts every finger of a transistor as its own device, so the core's 30 devices come out as
-320, and the whole multiplier's sweeps spend most of their time evaluating them. Fingers with the
-same model, W, L and nets (drain and source in either order) are written as one device with m and
-mult equal to their count: m multiplies the device and mult scales the kit's mismatch, as for the
-fingers drawn apart. Each merged device carries the mean of the fingers' junction areas and
-perimeters. Capacitors, resistors and the subcircuit's ports are copied unchanged.
-"""
+"""Merge the parallel fingers of an extracted cell: python3 layout/fingers.py IN OUT."""
 
 import re
 import sys
@@ -50,7 +42,14 @@ def transistor(words):
 
 
 def merge(text):
-    """The netlist text with parallel fingers merged, and the counts of devices before and after."""
+    """The netlist text with parallel fingers merged, and the counts of devices before and after.
+
+    Magic extracts every finger as its own device (the core's 30 come out as 320), and the whole
+    multiplier's sweeps spend most of their time evaluating them. Fingers with the same model, W, L
+    and nets, drain and source in either order, become one device with m and mult equal to their
+    count: m multiplies the device, and mult scales the kit's mismatch as for the fingers apart.
+    The merged device carries the mean junction areas and perimeters of its fingers.
+    """
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
