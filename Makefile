@@ -114,7 +114,7 @@ mc200: netlist layout extracted
 	done
 	@sed -n '/^## Divider feedthrough/,$$p' doc/mismatch.md > build/mismatch/divider_section.md
 	@{ echo "# Mismatch runs"; echo; \
-	   echo "Written by \`make mc200\` on $$(date -u +%Y-%m-%d), with the extracted core. The sign-off holds the"; \
+	   echo "Written by \`make mc200\` on $$(date -u +%Y-%m-%d), with gmx, gm, core and out extracted. The sign-off holds the"; \
 	   echo "feedthrough to 3 sigma of 30 samples at tt. These runs repeat the mc testbench with 200 fixed-seed"; \
 	   echo "samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh most."; \
 	   for corner in $(MISMATCH_CORNERS); do \
