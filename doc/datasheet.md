@@ -7,13 +7,13 @@ The gain is set by resistor and mirror ratios, so it needs no trim. In a boost P
 takes the rectified line voltage and Y the voltage loop's output, and the product is the current
 reference.
 
-Each figure below names its source. Extracted means the drawn core (`layout/core.tcl`, extracted by
-Magic) with the other six cells from their schematics, and every bench of the whole circuit
-simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
+Each figure below names its source. Extracted means the drawn signal path: gmx, gm, core and out,
+extracted by Magic (`layout/*.tcl`), with bias, levels and zconv from their schematics, and every
+bench of the whole circuit simulates it. Model means the line-cycle model in `model/`, whose parameters come from block runs
 at the same corner. The runs are `signoff run signoff/nowlan_quad.toml`,
 `signoff run signoff/divider.toml`, `signoff run signoff/core.toml`, `signoff run signoff/gmx.toml`
-and `signoff run signoff/gm.toml` of 2026-12-25, each ending in SIGNOFF PASS, and `make mc200` and
-`make mcz` of 2026-12-25.
+`signoff run signoff/gm.toml` and `signoff run signoff/out.toml` of 2026-12-25, each ending in
+SIGNOFF PASS, and `make mc200` and `make mcz` of 2026-12-25.
 
 ## Pins
 
@@ -44,33 +44,35 @@ one corner. The corners are listed in the README.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope, five Y values | -1.55% | -2.13% (ss_hot) | +-4% | extracted |
-| Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.92% | -2.45% (ss_hot) | +-4% | extracted |
-| Gain at Y = +-FS/2, +-FS | the same | -1.89%, -1.80% | -2.40%, -2.24% (ss_hot) | +-4% | extracted |
+| Gain error | best-fit slope, five Y values | -1.60% | -2.25% (ss_hot) | +-4% | extracted |
+| Gain at small Y | Y = +-FS/10, X = +-FS and +FS/2, offset-free | -1.98% | -2.57% (ss_hot) | +-4% | extracted |
+| Gain at Y = +-FS/2, +-FS | the same | -1.95%, -1.85% | -2.52%, -2.36% (ss_hot) | +-4% | extracted |
 | Y nonlinearity | worst deviation from the best-fit line over Y | 0.044% of FS | 0.075% of FS (ss_hot) | 1% of FS | extracted |
 | Nonlinearity | X swept at Y = +-FS | 0.27% of FS | 0.37% of FS (ff_cold) | 1% of FS | extracted |
-| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.74% of FS (tt) | +-3% of FS | extracted |
+| Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.47% of FS (tt) | +-3% of FS | extracted |
 | Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.46% of FS | 2.95% of FS (ss_cold) | +-3% of FS | extracted |
-| Output shift, 4.5 to 5.5 V | fixed inputs | 0.092% of FS | 0.20% of FS (ss_cold) | 0.5% of FS | extracted |
+| Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.21% of FS (ss_cold) | 0.5% of FS | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 465 kHz (ss_hot) | 300 kHz | extracted |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 428 kHz (ss_hot) | 300 kHz | extracted |
-| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 316 kHz (ss_hot) | 300 kHz | extracted |
-| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 1.99% of FS | 2.58% of FS (ss_hot) | 5% of FS (3% at tt) | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 427 kHz (ss_hot) | 300 kHz | extracted |
+| Bandwidth, Y to output | Vx = +1 V, Vy = +-1 V | | 315 kHz (ss_hot) | 300 kHz | extracted |
+| Product error in a transient | 1 kHz sine on X, Y stepped, from 30 us | 2.05% of FS | 2.70% of FS (ss_hot) | 5% of FS (3% at tt) | extracted |
 | Output noise, 10 Hz to 1 MHz | .noise estimate, Vx = +1 V, Vy = 0 | 0.029% of FS rms | 0.031% of FS rms (ss_hot) | 0.1% (stretch) | extracted |
-| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 13.8 us | 17.3 us (ss_hot) | 20 us | extracted |
-| Supply current | inputs at zero, Z converter included | 291.5 uA | | 300 uA (tt) | extracted |
-| Supply current, EN low | | 0.014 uA | | | extracted |
-| Bias OTA phase margin | | 82.0 deg | 78.1 deg (ss_hot) | 55 deg | extracted |
-| Follower loop phase margin | inputs at -FS, 0, +FS | 60.8 deg | 57.6 deg (ss_cold) | 55 deg | extracted |
+| Start-up | OUTP, OUTN and their difference to 1% of FS, from VDD at 90% or EN | 13.7 us | 17.4 us (ss_hot) | 20 us | extracted |
+| Supply current | inputs at zero, Z converter included | 291.6 uA | | 300 uA (tt) | extracted |
+| Supply current, EN low | | 0.011 uA | | | extracted |
+| Bias OTA phase margin | | 81.5 deg | 77.5 deg (ss_hot) | 55 deg | extracted |
+| Follower loop phase margin | inputs at -FS, 0, +FS | 60.3 deg | 57.4 deg (ss_cold) | 55 deg | extracted |
 | Smallest quad VDS | over the dc sweeps | 0.31 V | 0.29 V (ss_hot) | | extracted |
-| Smallest quad drain cascode VDS | over the dc sweeps | 1.72 V | 1.09 V (ss_cold) | | extracted |
-| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.145% | 0.168% (ss_cold) | | model |
-| Reference THD, Y = +FS/2 | the same | 0.145% | 0.169% (ss_cold) | | model |
-| Reference THD, Y = +FS/10 | the same | 0.148% | 0.172% (ss_cold) | | model |
-| Model against transistors | DC transfer at Y = +FS | 0.050% of FS | 0.21% of FS (ss_hot) | 0.5% of FS | model and extracted |
+| Smallest quad drain cascode VDS | over the dc sweeps | 1.71 V | 1.08 V (ss_cold) | | extracted |
+| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.141% | 0.187% (ff_cold) | | model |
+| Reference THD, Y = +FS/2 | the same | 0.142% | 0.187% (ff_cold) | | model |
+| Reference THD, Y = +FS/10 | the same | 0.144% | 0.190% (ff_cold) | | model |
+| Model against transistors | DC transfer at Y = +FS | 0.058% of FS | 0.41% of FS (ss_hot) | 0.5% of FS | model and extracted |
 | Core area | drawn core | 217.8 x 550.2 um, 0.120 mm2 | | | drawn layout (`signoff run signoff/core.toml`) |
 | X transconductor area | drawn gmx | 173.7 x 345.1 um, 0.060 mm2 | | | drawn layout (`signoff run signoff/gmx.toml`) |
 | Y transconductor area | drawn gm | 210.1 x 372.1 um, 0.078 mm2 | | | drawn layout (`signoff run signoff/gm.toml`) |
+| Output stage area | drawn out | 141.0 x 397.7 um, 0.056 mm2 | | | drawn layout (`signoff run signoff/out.toml`) |
+| Drawn cells in all | gmx, gm, core and out | 0.314 mm2 | | | sum of the four cells' areas |
 
 Every row of the specification is met in this release.
 
@@ -89,17 +91,17 @@ VREF.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Gain error | best-fit slope against 1.2 Vx Vy Vref / Z^2, Z = 0.6, 0.8, 1.2 V | -1.57% (Z = 1.2 V) | -2.34% (ss_hot, Z = 0.6 V) | +-4% (project row) | extracted |
-| Gain error at Z = 0.4 V | the same | -0.90% | -2.99% (ss_hot) | +-4% (project row) | extracted |
+| Gain error | best-fit slope against 1.2 Vx Vy Vref / Z^2, Z = 0.6, 0.8, 1.2 V | -1.62% (Z = 1.2 V) | -2.51% (ss_hot, Z = 0.6 V) | +-4% (project row) | extracted |
+| Gain error at Z = 0.4 V | the same | -0.93% | -3.23% (ss_hot) | +-4% (project row) | extracted |
 | Nonlinearity | worst deviation from the best-fit quotient, Z = 0.6 to 1.2 V | 0.49% of FS (Z = 0.6 V) | 0.57% of FS (ff_cold, Z = 0.6 V) | 1% of FS (project row) | extracted |
 | Nonlinearity at Z = 0.4 V | the same | 0.62% of FS | 0.69% of FS (ff_cold) | 1% of FS (project row) | extracted |
-| Diode slope match at Z = 0.4 V | n of each diode pair over n of its pair, less 1 | X +1.82%, Y +1.84% | X +2.09%, Y +2.02% (ss_cold) | +-3% (project rows) | extracted, model bench |
-| Z converter phase margin | Z = 1.2 and 0.4 V | 77.4 deg | 74.1 deg (ss_hot) | 55 deg (project row) | extracted |
-| Bandwidth, Y to output, Z = 0.4 V | worst of Y = 0, +-FS Z/2.4 V, +-FS Z/1.2 V, Vx = +FS Z/1.2 V | | 155 kHz (ss_hot) | printed | extracted |
+| Diode slope match at Z = 0.4 V | n of each diode pair over n of its pair, less 1 | X +1.79%, Y +1.83% | X +2.35% (ff_cold), Y +2.12% (ss_cold) | +-3% (project rows) | extracted, model bench |
+| Z converter phase margin | Z = 1.2 and 0.4 V | 76.3 deg | 73.2 deg (ss_hot) | 55 deg (project row) | extracted |
+| Bandwidth, Y to output, Z = 0.4 V | worst of Y = 0, +-FS Z/2.4 V, +-FS Z/1.2 V, Vx = +FS Z/1.2 V | | 153 kHz (ss_hot) | printed | extracted |
 | Smallest Z with 300 kHz | the same, Z from 0.4 to 1.2 V | | 1.10 V (ss_hot) | printed | extracted |
-| Start-up at Z = 0.4 V | X = Y = +FS Z/1.2 V, from VDD at 90% or EN | 37.1 us | 50.8 us (ss_cold) | printed | extracted |
+| Start-up at Z = 0.4 V | X = Y = +FS Z/1.2 V, from VDD at 90% or EN | 36.1 us | 50.9 us (ss_cold) | printed | extracted |
 | Feedthrough at Z = 0.4 V, 3 sigma | X or Y at +-FS/3, 30 samples (`make mcz`) | | +3.83% of FS (tt) | printed | extracted |
-| Reference THD at Z = 0.4 V | Y = +FS Z/1.2 V, X a rectified 50 Hz sine of FS Z/1.2 V | 0.262% | 0.304% (ss_cold) | | model |
+| Reference THD at Z = 0.4 V | Y = +FS Z/1.2 V, X a rectified 50 Hz sine of FS Z/1.2 V | 0.257% | 0.332% (ff_cold) | | model |
 
 The stretch rows of the divider (bandwidth and start-up at Z = 0.4 V) and the feedthrough at
 Z = 0.4 V are printed against the multiplier's limits. The specification sets none for the divider,
@@ -119,15 +121,15 @@ unfolds the reference by the sign of the line voltage and takes harmonics 2 to 4
 the fundamental, so an ideal rectified sine gives zero. The output noise of the .noise run is added
 as a seeded sequence, and it lies far below the distortion. Y is constant over the cycle, so at
 every Y the THD is set by the X path. Its main term is the X diodes' slope factor against the
-quad's, which the model bench finds 1.0% above the quad's at tt and 0.53% above it at ss_hot, the
-corner of the lowest THD (same run).
+quad's, which the model bench finds 0.97% above the quad's at tt and 0.31% above it at ss_hot,
+the corner of the lowest THD (same run).
 
 | Corner | Model against transistors (% of FS) | THD at Y = +FS | +FS/2 | +FS/10 | THD at Y = +FS, Z = 0.4 V |
 |---|---|---|---|---|---|
-| tt | 0.050 | 0.145% | 0.145% | 0.148% | 0.262% |
-| ss_hot | 0.21 | 0.077% | 0.078% | 0.081% | 0.113% |
-| ss_cold | 0.15 | 0.168% | 0.169% | 0.172% | 0.304% |
-| ff_cold | 0.18 | 0.166% | 0.167% | 0.169% | 0.291% |
+| tt | 0.058 | 0.141% | 0.142% | 0.144% | 0.257% |
+| ss_hot | 0.41 | 0.045% | 0.046% | 0.050% | 0.049% |
+| ss_cold | 0.22 | 0.152% | 0.153% | 0.156% | 0.276% |
+| ff_cold | 0.093 | 0.187% | 0.187% | 0.190% | 0.332% |
 
 The THD at Z = 0.4 V is the divider at the low line (90 Vac for 265 Vac at Z = 1.2 V), with X and
 Y scaled by Z / 1.2 V. It is higher because both diode pairs run at a third of the density of the
@@ -187,6 +189,11 @@ Start-up after a 10 us supply ramp and after EN rises at 10 us (extracted, tt). 
 at zero the difference stays at zero, so those cases show OUTP (dashed). Each diode pair is
 shorted until a timer releases it about 3.5 us after the bias has settled, and the output then
 settles as the weak diode gates move to their levels.
+
+![Drawn cells](plots/drawn_cells.png)
+
+The drawn signal path, from the left: gmx, gm, the core and out, at one scale
+(`layout/row_png.py`). Together they take 0.314 mm2.
 
 ![Drawn core](plots/core_layout.png)
 
