@@ -357,7 +357,7 @@ joints are the nets between resistor segments). The device capacitances are in t
 
 The capacitance to VSS of EP*, EN*, GP, GN, HP and HN is mostly their n-wells over the substrate.
 FP and FN couple to the sources and drains beside their gate fingers and drain stripes. The whole
-multiplier's benches still simulate the out cell from its schematic.
+multiplier's benches simulate the out cell from this extraction.
 
 ## Divider mode
 
@@ -464,29 +464,34 @@ currents, and each diode pair, pair and fold acts on them as in the gain section
 
 The factor 2 is the Y mirror's ratio, so the X transconductor, with its 1:1 mirror, fits a = 0.5.
 The model bench (`python3 -m measure.modelbench`, bench `model` of the sign-off) takes every
-parameter from block runs at the corner being signed off, with the extracted core, and then runs
-the whole multiplier's DC sweep at Y = +FS for the agreement row.
+parameter from block runs at the corner being signed off, with the extracted signal path, and then
+runs the whole multiplier's DC sweep at Y = +FS for the agreement row. Every block deck takes its
+node levels and currents from an operating point of the whole multiplier at the same corner, in the
+same run (`measure.drive`, which writes them as `.param` lines into `drive.spice`).
 
 | Parameters | Block run (`benches/model/`) | tt |
 |---|---|---|
-| I_O, a, e_O, e_G of each transconductor | `gm.sp`: bias, Z converter and both transconductors, outputs held at the diode levels, Vin swept over +-1 V with Z = Vref and over +-1/3 V with Z = 0.4 V | Z = Vref: X 9.54 uA, 0.4970; Y 26.72 uA, 0.9957. Z = 0.4 V: X 3.194 uA, 0.4971; Y 8.944 uA, 0.9951. e_O and e_G below 1e-9 |
-| n_DX, n_Q | `core.sp`: X diodes fed I_U (1 +- x), and I_U / 3 (1 +- x) for Z = 0.4 V, quad sources fed the lower pair's currents at Y = +FS plus I_B | 2.194 (2.212 at Z = 0.4 V), 2.173 |
-| n_DY, n_L | `core.sp`: Y diodes fed 2.8 I_U (1 +- y), and a third of it for Z = 0.4 V, lower pair on an I_EE sink, each drain carried by a quad pair to its own level | 2.127 (2.180 at Z = 0.4 V), 2.140 |
-| I_EE, I_B | `levels.sp`: bias and levels, tail and quad sources held at their levels | 26.48 uA, 5.69 uA |
-| k, V_0 | `out.sp`: bias and out, drain currents forced | 0.99975, 25 pV |
-| R_DEG, rho | `resistors.sp`: the res_high_po strings at their working voltages | 125.6 kohm, 0.6000 |
+| I_O, a, e_O, e_G of each transconductor | `gm.sp`: bias, Z converter and both transconductors, outputs held at the diode levels, Vin swept over +-1 V with Z = Vref and over +-1/3 V with Z = 0.4 V | Z = Vref: X 9.54 uA, 0.4970; Y 26.73 uA, 0.9957. Z = 0.4 V: X 3.195 uA, 0.4971; Y 8.946 uA, 0.9951. e_O and e_G below 1e-9 |
+| n_DX, n_Q | `core.sp`: X diodes fed I_O (1 +- x) at the operating point's current, and a third of it for Z = 0.4 V, quad sources fed I_EE (1 +- m_y) / 2 + I_B, the lower pair's currents at Y = +FS | 2.195 (2.212 at Z = 0.4 V), 2.173 |
+| n_DY, n_L | `core.sp`: Y diodes fed I_O (1 +- y) at the operating point's current, and a third of it for Z = 0.4 V, lower pair on an I_EE sink, each drain carried by a quad pair to its own level | 2.128 (2.180 at Z = 0.4 V), 2.141 |
+| I_EE, I_B | `levels.sp`: bias and levels, tail and quad sources held at the operating point's levels | 26.48 uA, 5.69 uA |
+| k, V_0 | `out.sp`: bias and out, the operating point's drain currents forced | 0.99997, 6 pV |
+| R_DEG, rho | `resistors.sp`: the res_high_po strings at the operating point's follower source and output levels | 125.6 kohm, 0.6000 |
 | output noise density | `noise.sp`: .noise of the whole multiplier at Vx = +1 V, Vy = 0 | 0.63 uV/rtHz at 1 kHz |
 
-Figures from `signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core. The lower pair's
+Figures from `signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted signal path. The lower pair's
 drains sit at the quad source levels, which part by about 65 mV at Y = +-FS, and at L = 4 um the
 heavy device loses current to its lower drain voltage. The core deck therefore lets the quad carry
 each lower drain, and the fitted n_L includes that effect; with the drains held at one level the
 model read 0.65% to 0.90% of FS high at ss_hot (`doc/notes/model-drive-levels.md`). The sign-off
-holds n_DX / n_Q - 1 and n_DY / n_L - 1 within 3% (x_slope_match +0.5% to +1.2%, y_slope_match
--0.4% to -1.3%), and the model agrees with the transistors within 0.050% (tt) to 0.21% (ss_hot) of
-FS against the 0.5% of the model_agreement row.
+holds n_DX / n_Q - 1 and n_DY / n_L - 1 within 3% (x_slope_match +0.3% to +1.3%, y_slope_match
+-0.4% to -1.4%), and the model agrees with the transistors within 0.058% (tt) to 0.41% (ss_hot) of
+FS against the 0.5% of the model_agreement row. The ss_hot figure was 0.21% while the decks held
+node levels and currents typed at tt; it is the same 0.41% with every cell simulated from its
+schematic, so the rise comes from the decks' drive and not from the layout
+(`doc/notes/model-drive-operating-point.md`).
 
-The reference THD at Y = +FS is 0.145% at tt, 0.077% at ss_hot, 0.168% at ss_cold and 0.166% at
+The reference THD at Y = +FS is 0.141% at tt, 0.045% at ss_hot, 0.152% at ss_cold and 0.187% at
 ff_cold (model, same run). Its main term is the X diodes' slope factor against the quad's, which
 lies about twice as far above the quad's as before the allocation (0.12% to 0.68% then).
 
@@ -494,8 +499,8 @@ The model takes Z from its parameter file and scales X and Y by Z / 1.2 V, so Z 
 stand for 265 and 90 Vac. The model bench writes a second parameter set for Z = 0.4 V
 (`parameters_z04.toml`) with the transconductors and both diode slopes from the Z = 0.4 V sweeps
 and the rest shared, because the quad's and the lower pair's slopes from the two sweeps differ by
-less than 0.05%. At Z = 0.4 V the reference THD at Y = +FS is 0.262% at tt, 0.113% at ss_hot,
-0.304% at ss_cold and 0.291% at ff_cold (model, same run), higher because both diode pairs run at a
+less than 0.05%. At Z = 0.4 V the reference THD at Y = +FS is 0.257% at tt, 0.049% at ss_hot,
+0.276% at ss_cold and 0.332% at ff_cold (model, same run), higher because both diode pairs run at a
 third of their pairs' density. The parameter files of every corner from that run are committed in
 `model/corners/` (`make parameters`), so you can run the model on a fresh clone:
 
