@@ -287,6 +287,55 @@ instead of two, and the quad drain cascode MCP keeps 1.09 V at ss_cold with X = 
 kept 48 mV before (dc testbench prints cascode_vds_min_v at every corner: 1.72 V at tt, 1.33 V at
 ss_hot, 1.09 V at ss_cold and 2.15 V at ff_cold, same run).
 
+## Drawn signal path
+
+gmx, gm, core and out, every cell that a signal passes from the input pins to the output pins, are
+drawn in Magic by one short Tcl script each, with the kit's device generators and no router. bias,
+levels and zconv stay schematics. Each drawn cell has a sign-off configuration of its own (DRC with
+the kit's KLayout deck and Magic's rules, LVS against its schematic, its area and one row from a
+block bench on its extraction, driven from the whole multiplier's operating point at the corner):
+
+| Cell | Script | Size (um) | Area (um2) | Own row at tt, ss_hot, ff_cold (limits) |
+|---|---|---|---|---|
+| gmx | `layout/gmx.tcl`, placement in `layout/transconductor.tcl` | 173.7 x 345.1 | 59,944 | modulation 0.8297, 0.8292, 0.8295 (0.80 to 0.86) |
+| gm | `layout/gm.tcl`, the same placement | 210.1 x 372.1 | 78,170 | modulation 0.5932, 0.5929, 0.5930 (0.57 to 0.62) |
+| core | `layout/core.tcl` | 217.8 x 550.2 | 120,090 | product_error 0.41, 0.42, 0.65% of FS (1%) |
+| out | `layout/out.tcl` | 141.0 x 397.7 | 56,074 | fold_gain -0.002, -0.001, -0.017% (+-0.5%) |
+
+Figures from `signoff run` of each configuration, 2026-12-25, extracted layout. The four cells take
+0.314 mm2. The drawing of the transconductors and their node capacitances are in
+`doc/notes/transconductor-drawing.md` and `doc/notes/transconductor-extraction.md`. The drawn
+follower well is 418 um2 against the 240 um2 that the schematic's well diode assumed.
+
+Every bench of the whole multiplier simulates the four extractions. Magic extracts every finger as
+a device of its own, 558 transistors for the four cells against 91 in their schematics, and the
+whole multiplier's sweeps spent three quarters of their time evaluating them. `make extracted`
+therefore writes Magic's netlist of each cell (`signoff extract`) and merges the fingers that share
+model, W, L and nets into one device with m and mult equal to their count (`layout/fingers.py`),
+and the configurations name the merged netlists. signoff still extracts each cell, matches the
+merged netlist against the schematic and checks its capacitance. One dc sweep at tt gives the same
+output within 3 uV and runs four times faster (`doc/notes/extraction-fingers.md`).
+
+The cells that stay schematics carry 10 fF on each internal net, close to the wiring of the drawn
+cells' short nets (DP and DN of out have 14 and 15 fF), and the top level puts 20 fF on each net
+between cells.
+
+The rows that sat nearest their limits, before the three cells were drawn (core alone drawn,
+`signoff run` and `make mc200` of 2026-12-25 at ccdd68e) and with the whole signal path drawn:
+
+| Row | Limit | Core drawn | Signal path drawn | Corner |
+|---|---|---|---|---|
+| bandwidth, worst Y | at least 300 kHz | 316.3 kHz | 314.8 kHz | ss_hot |
+| fvf_phase_margin | at least 55 deg | 57.6 deg | 57.4 deg | ss_cold |
+| startup | at most 20 us | 17.3 us | 17.4 us | ss_hot |
+| supply_current | at most 300 uA | 291.5 uA | 291.6 uA | tt |
+| model_agreement | at most 0.5% of FS | 0.21% | 0.41% | ss_hot |
+| feedthrough, 3 sigma of 200 samples | within 3% of FS | 2.95% | MC200_SS_COLD | ss_cold |
+| divider_gain_z04 (project row) | within 4% | -2.99% | -3.23% | ss_hot |
+
+The drawn cells cost the bandwidth 1.5 kHz and the follower margin 0.2 degrees. The model's
+agreement moved with its decks' drive, not with the layout (`doc/notes/model-drive-operating-point.md`).
+
 ## Output stage layout
 
 `layout/out.tcl` draws the out cell in Magic, 141.0 x 397.7 um (56,074 um2 in `signoff run

@@ -20,3 +20,11 @@
   the clean-clone CI at 15.4 minutes).
 - The divider's X sweeps at 11 points read the nonlinearity about 14% lower than at 21 points
   (0.54% against 0.62% of FS at Z = 0.4 V, tt), so they keep 21 points.
+
+## A DC sweep under HSPICE compatibility solves every point from scratch
+
+Under ngbehavior=hsa a DC sweep does not start Newton from the previous point. Two ideal resistors
+swept with `noopiter` took 25 iterations a point of gmin stepping (2 in the default mode), and the
+whole multiplier about 560 a point. The sweeps are therefore as slow as one operating point a
+point, and the time goes into device evaluation; fewer devices help where solver options do not
+(`doc/notes/extraction-fingers.md`).
