@@ -2,7 +2,7 @@
 
 A bench that stands in for a cell's neighbours takes its bias from the whole multiplier at the same
 corner, in its own run. The operating point is written as .param lines into drive.spice:
-v_NET for every net of the top cell, v_INSTANCE_NET for a few nets inside cells, and i_INSTANCE_PIN for the current into every signal pin of
+v_NET for every net of the top cell, v_INSTANCE_NET for a few nets inside cells (more on request), and i_INSTANCE_PIN for the current into every signal pin of
 every instance (SPICE sign), and the bench includes that file.
 """
 
@@ -135,8 +135,11 @@ def needed_cells(netlist_text, instances, root):
     return paths
 
 
-def operating_point_deck(header, netlist, root, point):
-    """Deck of the whole multiplier's operating point that prints every net and pin current."""
+def operating_point_deck(header, netlist, root, point, inner=INNER):
+    """Deck of the whole multiplier's operating point that prints every net and pin current.
+
+    inner maps an instance of the top cell to the nets inside it that are printed as well.
+    """
     netlist_text = read(netlist) if netlist else ""
     top_text = read(root / TOP)
     harness_text = read(root / HARNESS)
@@ -157,11 +160,12 @@ def operating_point_deck(header, netlist, root, point):
         value = "0" if node == "0" else f"v({node})"
         control.append(f"let v_{net} = {value}")
         prints.append(f"v_{net}")
-    for instance, inner in INNER.items():
-        if any(found == instance for found, _, _ in instances):
-            for net in inner:
-                control.append(f"let v_{instance}_{net} = v({path}.{instance}.{net})")
-                prints.append(f"v_{instance}_{net}")
+    for instance, names in inner.items():
+        if any(found.lower() == instance.lower() for found, _, _ in instances):
+            for net in names:
+                name = f"v_{instance}_{net}".lower()
+                control.append(f"let {name} = v({path}.{instance}.{net})")
+                prints.append(name)
     for parameter, source in probes:
         control.append(f"let {parameter} = i(v.{path}.{source})")
         prints.append(parameter)
@@ -224,11 +228,11 @@ def drive_text(values):
     return "\n".join(lines) + "\n"
 
 
-def write_drive(folder, header, netlist, root, point=()):
+def write_drive(folder, header, netlist, root, point=(), inner=INNER):
     """Run the operating point in folder, write drive.spice there, and return the values."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, names = operating_point_deck(header, netlist, Path(root), point)
+    deck, names = operating_point_deck(header, netlist, Path(root), point, inner)
     deck_path = folder / "drive_op.sp"
     deck_path.write_text(deck)
     values = printed_values(run_ngspice(deck_path, folder), names)

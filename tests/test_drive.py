@@ -28,7 +28,8 @@ xdut vdd outp tiny
 
 CELLS = """\
 .subckt rdiv T B
-r1 T B 1k
+r1 T M 500
+r2 M B 500
 .ends rdiv
 """
 
@@ -78,6 +79,21 @@ def test_write_drive_known_answer(tmp_path):
     assert values["i_x3_b"] == pytest.approx(-mid / 3e3, rel=1e-6)
     text = (tmp_path / "run" / "drive.spice").read_text()
     assert ".param v_mid=1.714285" in text
+
+
+def test_write_drive_prints_inner_nets_on_request(tmp_path):
+    # M halves each 1 kohm cell, so inside x3 it lies midway between MID and OUT
+    header = tiny_root(tmp_path)
+    values = drive.write_drive(tmp_path / "run", str(header), "", tmp_path, inner={"X3": ("M",)})
+    mid = 4 * 0.75 / 1.75
+    assert values["v_x3_m"] == pytest.approx(mid * 5 / 6, rel=1e-6)
+    assert ".param v_x3_m=" in (tmp_path / "run" / "drive.spice").read_text()
+
+
+def test_write_drive_fails_on_a_missing_inner_net(tmp_path):
+    header = tiny_root(tmp_path)
+    with pytest.raises(DataError):
+        drive.write_drive(tmp_path / "run", str(header), "", tmp_path, inner={"x3": ("nowhere",)})
 
 
 def test_main_runs_a_bench_on_the_drive(tmp_path, monkeypatch, capsys):
