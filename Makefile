@@ -101,7 +101,7 @@ plots:
 # its printed feedthrough row instead.
 MISMATCH_CORNERS := tt ss_cold
 
-.PHONY: mc200 mcz linecycle crossings
+.PHONY: mc200 mcz linecycle crossings poles
 
 mc200: netlist layout extracted
 	@mkdir -p build/mismatch
@@ -166,6 +166,10 @@ CROSSINGS_OUT ?= build/crossings
 
 crossings: netlist
 	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) doc/crossings.md
+
+# pole budget of the weak nodes at X = Y = +FS, ss_hot, on the extracted cells (doc/design.md, Allocation)
+poles: netlist layout extracted
+	$(PYTHON) scripts/poles.py --out build/poles
 
 # gm/ID of one core pair at each corner
 gmid:

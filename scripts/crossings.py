@@ -73,11 +73,12 @@ def kit_models():
     return models
 
 
-def corner_header(name, models=None):
+def corner_header(name, models=None, corners=None):
     """Model, temperature and supply lines in the order of the sign-off run decks."""
-    if name not in CORNERS:
-        raise CrossingError(f"unknown corner {name}; known: {', '.join(CORNERS)}")
-    corner = CORNERS[name]
+    corners = CORNERS if corners is None else corners
+    if name not in corners:
+        raise CrossingError(f"unknown corner {name}; known: {', '.join(corners)}")
+    corner = corners[name]
     models = Path(models) if models else kit_models()
     parameters = "nom" if corner.rc == "typical" else corner.rc
 

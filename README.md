@@ -158,6 +158,7 @@ packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 | `make linecycle` | one rectified line cycle at tt and ss_cold, its THD beside the model's in `doc/datasheet.md` |
 | `make parameters` | copies the model parameters of every corner of the last sign-off run to `model/corners/` |
 | `make crossings` | block and dc benches at the corner crossings, recorded in `doc/crossings.md` |
+| `make poles` | the pole budget of the weak nodes at X = Y = +FS, ss_hot, on the extracted cells, for the allocation section of `doc/design.md` |
 | `make plots` | draws the datasheet curves from the last sign-off run and `make mc200` |
 | `python3 -m model FILE [FILE ...]` | the reference THD at Y = +FS, +FS/2 and +FS/10 for each parameter file, at its corner and Z, for example `model/corners/tt.toml model/corners/tt_z04.toml` |
 
