@@ -146,25 +146,42 @@ stage's pole over its squared offset, I (1 - m) m^2, peaks.
 | full scale, k R_L I_EE m_x m_y | 1.00 V | 1.00 V |
 | supply at tt (idd) | 276.6 uA | 282.0 uA |
 
-Pole budget at Y = +FS, X = +FS, ss_hot. Both columns are at ss_hot, where every current is 0.83 of
-its tt value. A weak-inversion pole moves as its current over its capacitance. The before column
-is the driving-point table of the earlier design; the after column scales it and was not rerun
-node by node:
+Pole budget at Y = +FS, X = +FS, ss_hot. The before columns are the driving-point table of the
+earlier design at ss_hot, where every current is 0.83 of its tt value. The other columns are printed
+by `make poles` (`scripts/poles.py`, run of 2026-12-25) on the extracted gmx, gm, core and out cells,
+with bias, zconv and levels from their schematics, as the whole multiplier's benches simulate them.
+Each current is that of the device that loads the node (the diode, the FVF shunt, both quad devices on
+S2, the mirror input, R_L), taken from an operating point of the whole multiplier written by
+`measure.drive`. The capacitance is read by net name. Magic's capacitors on the net give the wiring
+and the wells. For the devices, every kit device on the net is run alone at its terminal voltages of
+that operating point, and ngspice reads its capacitance from an ac drive of the net. OUTN adds the
+2 pF load and the top level's 20 fF wiring estimate. A weak-inversion pole is I / (2 pi n U_T C)
+with n U_T = 74 mV, and OUTN's pole is 1 / (2 pi R_L C) with R_L = V(OUTN) / I at the same operating
+point:
 
-| Node (weak side) | Current before | Current after | C after / before | Pole before | Pole after (estimate) |
-|---|---|---|---|---|---|
-| BY, weak Y diode | 2.7 uA | 9.1 uA | 0.75 (lower pair halved) | 236 kHz | about 1,060 kHz |
-| DP, Y FVF drain | 1.34 uA | 4.5 uA | 0.88 (0.8 pF compensation) | 301 kHz | about 1,150 kHz |
-| S2, weak quad source | 7.1 uA | 9.3 uA | 1.0 | 448 kHz | about 590 kHz |
-| GP, Y mirror input | 1.34 uA | 4.5 uA | 1.0 | about 650 kHz | about 2,200 kHz |
-| OUTN, R_L and 2 pF | | | 1.0 | 825 kHz | 825 kHz |
-| BX, weak X diode (not in the Y path) | 2.65 uA | 1.33 uA | 0.75 | 108 kHz | about 72 kHz |
+| Node (weak side) | Current before | Pole before | Current | C wiring and wells, extracted | C devices at the op | C load | C total | Pole |
+|---|---|---|---|---|---|---|---|---|
+| BY, weak Y diode | 2.7 uA | 236 kHz | 9.04 uA | 0.81 pF | 19.38 pF | | 20.19 pF | 963 kHz |
+| DP, Y FVF drain, inside gm | 1.34 uA | 301 kHz | 4.53 uA | 0.10 pF | 3.54 pF | | 3.64 pF | 2,674 kHz |
+| S2, weak quad source | 7.1 uA | 448 kHz | 9.23 uA | 4.47 pF | 24.10 pF | | 28.57 pF | 695 kHz |
+| GP, Y mirror input, inside gm | 1.34 uA | about 650 kHz | 4.52 uA | 0.15 pF | 2.98 pF | | 3.13 pF | 3,101 kHz |
+| OUTN, R_L and 2 pF | | 825 kHz | 10.36 uA in R_L = 90.6 kohm | 0.04 pF | 0.06 pF | 2.02 pF | 2.11 pF | 831 kHz |
+| BX, weak X diode (not in the Y path) | 2.65 uA | 108 kHz | 1.35 uA | 2.27 pF | 39.86 pF | | 42.13 pF | 69 kHz |
 
-The root-sum-square of the Y path's poles gives about 400 kHz. The ac testbench gives 316 kHz at
-Y = +-FS, 428 kHz at Y = +-FS/2 and 465 kHz at Y = 0 (`signoff run signoff/nowlan_quad.toml` of
-2026-12-25, extracted core): the quad drains, the fold and the input node take the rest. S2 and
-OUTN now set the worst point, and a third of the X current in the divider mode leaves BX near
-24 kHz.
+At the core's nodes most of the capacitance lies in the large core devices: at BY the Y diode
+(11.2 pF) and the lower pair's gate (8.0 pF), at S2 the two quad devices (12.0 and 11.3 pF) beside
+2.8 pF of p-well, at BX the X diode and both quad gates (11.4, 14.6 and 13.8 pF). At DP the shunt
+and its copy take 1.29 pF each beside the 0.91 pF compensation capacitor. OUTN counts the
+capacitance on the net itself, and that of the joints inside R_L is left out.
+
+The root-sum-square of the five Y-path poles is 454 kHz, against the 315 kHz that the ac testbench
+gives at Y = +FS, ss_hot (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted cells).
+The formula holds within 2% at BY, S2 and BX, but the FVF shunt and the mirror input run in moderate
+inversion, where the kit's model gives them 0.43 and 0.50 of I / n U_T. With those g the
+root-sum-square is 416 kHz (same `make poles` run), and the rest lies at nodes that the table leaves
+out, such as the quad drains and the fold, which were not traced node by node. S2, OUTN and BY set
+the Y path. At a third of the X current in the divider mode, BX would fall to about 23 kHz if its
+capacitance stayed the same (scaled from the table, not run).
 
 Offset budget. The feedthrough row takes the signed worst of four points. The X = +-FS points are
 set by the Y path, the Y = +-FS points by the X path, and the core and the fold mirrors add to every
