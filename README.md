@@ -50,75 +50,77 @@ over ten line cycles at both ends of the Z range.
 ## Results
 
 From `signoff run signoff/nowlan_quad.toml` of 2026-12-25, which ended in SIGNOFF PASS. Every bench
-of the whole multiplier simulates the drawn core's extraction (`layout/core.tcl`, extracted by
-Magic) with the other six cells from their schematics, so each figure below is marked extracted.
-The tool's own table reads "on the schematic" for these rows, because six of the seven cells are
-netlists; its notes list bias, zconv, gmx, gm, levels and out as the cells simulated without layout.
-The model rows compare the line-cycle model, with parameters from block runs on the extracted core,
-against the whole multiplier. Z is tied to VREF in every bench of this run.
+of the whole multiplier simulates the drawn signal path: gmx, gm, core and out, extracted by Magic
+(`layout/*.tcl`, `make extracted`), with bias, zconv and levels from their schematics, so each
+figure below is marked extracted. The tool's own table reads "on the schematic" for these rows,
+because three of the seven cells are netlists; its notes list bias, zconv and levels as the cells
+simulated without layout. The model rows compare the line-cycle model, with parameters from block
+runs on the extracted cells, against the whole multiplier. Z is tied to VREF in every bench of this
+run.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_error | within +-4% | -2.13% | ss_hot | extracted core | met |
-| nonlinearity | below 1% of FS | 0.37% | ff_cold | extracted core | met |
-| nonlinearity_stretch | below 0.3% of FS | 0.37% | ff_cold | extracted core | missed (stretch, gates nothing) |
-| feedthrough | 3 sigma within +-3% of FS | 2.74% | tt, 30 samples | extracted core | met |
-| bandwidth (worst of Y = 0, +-FS/2, +-FS) | at least 300 kHz | 316 kHz | ss_hot | extracted core | met |
-| supply_shift | below 0.5% of FS | 0.20% | ss_cold | extracted core | met |
-| ota_phase_margin | at least 55 deg | 78.1 deg | ss_hot | extracted core | met |
-| fvf_phase_margin | at least 55 deg | 57.6 deg | ss_cold | extracted core | met |
-| supply_current | below 300 uA | 291.5 uA | tt | extracted core | met, Z converter included |
-| supply current, EN low (printed) | | 0.014 uA | tt | extracted core | |
-| output_noise (stretch) | below 0.1% of FS rms | 0.031% | ss_hot | extracted core, .noise | met |
-| function_typical | at most 3% of FS | 1.99% | tt | extracted core | met |
-| function | at most 5% of FS | 2.58% | ss_hot | extracted core | met |
-| startup | at most 20 us | 17.3 us | ss_hot | extracted core | met (13.8 us at tt) |
-| model_agreement | at most 0.5% of FS | 0.21% | ss_hot | model against extracted core | met |
-| x_slope_match (project row) | within +-3% | +1.17% | ss_cold | model bench, extracted core | met |
-| y_slope_match (project row) | within +-3% | -1.31% | ss_hot | model bench, extracted core | met |
-| x_slope_match_z04 (project row) | within +-3% | +2.09% | ss_cold | model bench, extracted core | met |
-| y_slope_match_z04 (project row) | within +-3% | +2.02% | ss_cold | model bench, extracted core | met |
-| y_gain (project row) | within +-4% | -2.45% | ss_hot, Y = +-FS/10 | ysweep, extracted core | met |
-| y_nonlinearity (project row) | below 1% of FS | 0.075% | ss_hot | ysweep, extracted core | met |
-| reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.168%, 0.169%, 0.172% | ss_cold | model | |
-| reference THD at Z = 0.4 V, Y = +FS (printed) | | 0.304% | ss_cold | model | |
+| gain_error | within +-4% | -2.25% | ss_hot | extracted | met |
+| nonlinearity | below 1% of FS | 0.37% | ff_cold | extracted | met |
+| nonlinearity_stretch | below 0.3% of FS | 0.37% | ff_cold | extracted | missed (stretch, gates nothing) |
+| feedthrough | 3 sigma within +-3% of FS | -2.47% | tt, 30 samples | extracted | met |
+| bandwidth (worst of Y = 0, +-FS/2, +-FS) | at least 300 kHz | 314.8 kHz | ss_hot | extracted | met |
+| supply_shift | below 0.5% of FS | 0.21% | ss_cold | extracted | met |
+| ota_phase_margin | at least 55 deg | 77.5 deg | ss_hot | extracted | met |
+| fvf_phase_margin | at least 55 deg | 57.4 deg | ss_cold | extracted | met |
+| supply_current | below 300 uA | 291.6 uA | tt | extracted | met, Z converter included |
+| supply current, EN low (printed) | | 0.011 uA | tt | extracted | |
+| output_noise (stretch) | below 0.1% of FS rms | 0.031% | ss_hot | extracted, .noise | met |
+| function_typical | at most 3% of FS | 2.05% | tt | extracted | met |
+| function | at most 5% of FS | 2.70% | ss_hot | extracted | met |
+| startup | at most 20 us | 17.4 us | ss_hot | extracted | met (13.7 us at tt) |
+| model_agreement | at most 0.5% of FS | 0.41% | ss_hot | model against extracted | met |
+| x_slope_match (project row) | within +-3% | +1.29% | ff_cold | model bench, extracted | met |
+| y_slope_match (project row) | within +-3% | -1.42% | ss_hot | model bench, extracted | met |
+| x_slope_match_z04 (project row) | within +-3% | +2.35% | ff_cold | model bench, extracted | met |
+| y_slope_match_z04 (project row) | within +-3% | +2.12% | ss_cold | model bench, extracted | met |
+| y_gain (project row) | within +-4% | -2.57% | ss_hot, Y = +-FS/10 | ysweep, extracted | met |
+| y_nonlinearity (project row) | below 1% of FS | 0.075% | ss_hot | ysweep, extracted | met |
+| reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.187%, 0.187%, 0.190% | ff_cold | model | |
+| reference THD at Z = 0.4 V, Y = +FS (printed) | | 0.332% | ff_cold | model | |
 
-At ss_hot the bandwidth is 465 kHz at Y = 0, 428 kHz at Y = +-FS/2 and 316 kHz at Y = +-FS (same
-run).
+At ss_hot the bandwidth is 465 kHz at Y = 0, 427 kHz at Y = +-FS/2 and 315 kHz at Y = +-FS (same
+run). With only the core drawn it was 316.3 kHz at Y = +-FS, and the follower margin 57.6 degrees;
+`doc/design.md` tables the rows nearest their limits before and after the drawing.
 
 The divider mode is judged by `signoff run signoff/divider.toml` of 2026-12-25, which ended in
-SIGNOFF PASS. Its rows are the project's own, because the specification leaves the divider to later
-work:
+SIGNOFF PASS, on the same extracted cells. Its rows are the project's own, because the
+specification leaves the divider to later work:
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| divider_gain, Z = 0.6, 0.8, 1.2 V | within +-4% | -2.34% | ss_hot, Z = 0.6 V | extracted core | met |
-| divider_gain_z04 | within +-4% | -2.99% | ss_hot | extracted core | met |
-| divider_nonlinearity, Z = 0.6, 0.8, 1.2 V | below 1% of FS | 0.57% | ff_cold, Z = 0.6 V | extracted core | met |
-| divider_nonlinearity_z04 | below 1% of FS | 0.69% | ff_cold | extracted core | met |
-| z_loop_phase_margin, Z = 1.2 and 0.4 V | at least 55 deg | 74.1 deg | ss_hot | extracted core | met |
-| divider_bandwidth at Z = 0.4 V (stretch) | at least 300 kHz | 155 kHz | ss_hot | extracted core | missed (stretch, printed); 300 kHz from Z = 1.10 V |
-| divider_startup at Z = 0.4 V (stretch) | at most 20 us | 50.8 us | ss_cold | extracted core | missed (stretch, printed) |
+| divider_gain, Z = 0.6, 0.8, 1.2 V | within +-4% | -2.51% | ss_hot, Z = 0.6 V | extracted | met |
+| divider_gain_z04 | within +-4% | -3.23% | ss_hot | extracted | met |
+| divider_nonlinearity, Z = 0.6, 0.8, 1.2 V | below 1% of FS | 0.57% | ff_cold, Z = 0.6 V | extracted | met |
+| divider_nonlinearity_z04 | below 1% of FS | 0.69% | ff_cold | extracted | met |
+| z_loop_phase_margin, Z = 1.2 and 0.4 V | at least 55 deg | 73.2 deg | ss_hot | extracted | met |
+| divider_bandwidth at Z = 0.4 V (stretch) | at least 300 kHz | 153 kHz | ss_hot | extracted | missed (stretch, printed); 300 kHz from Z = 1.11 V |
+| divider_startup at Z = 0.4 V (stretch) | at most 20 us | 50.9 us | ss_cold | extracted | missed (stretch, printed) |
 | feedthrough at Z = 0.4 V, `make mcz` (printed, outside CI) | | +3.83% of FS | tt, 30 samples | extracted core | against the multiplier's 3% |
 
-`signoff run signoff/core.toml` judges the drawn core alone: DRC with the kit's KLayout deck and
-Magic's rules, LVS against `xschem/core.sch`, its area, its row and its planted layout fault.
-`signoff run signoff/out.toml` judges the drawn output stage alone: DRC, LVS against
-`xschem/out.sch`, its area, the row fold_gain, whose block bench takes its drive from the whole
-multiplier's operating point, and its planted fault, DP and DN swapped in the schematic and the
-drawing alike, which fold_gain catches at -200%. The run of `signoff/nowlan_quad.toml` caught its
-two planted circuit faults: the bias OTA without its Miller capacitor fails ota_phase_margin, and
-the X diodes drawn at 0.5 um fail x_slope_match. The run of `signoff/divider.toml` caught its
-planted fault: the X transconductor left on PB fails divider_gain_z04. Figures not met, and parts
-not built yet, are listed in `signoff/pending`.
+Each drawn cell is judged alone by its own configuration: DRC with the kit's KLayout deck and
+Magic's rules, LVS against its schematic, its area and one row from a block bench on its
+extraction, whose drive comes from the whole multiplier's operating point at the corner (runs of
+2026-12-25, each SIGNOFF PASS, extracted layout):
 
-`signoff run signoff/gmx.toml` and `signoff run signoff/gm.toml` judge the drawn transconductors
-(`layout/gmx.tcl`, `layout/gm.tcl`) alone in the same way, with LVS against `xschem/gmx.sch` and
-`xschem/gm.sch`. Each has one row from a block bench on its extracted cell (`benches/cells/`), with
-its bias and output levels from the whole multiplier's operating point at the corner: the
-modulation at Vin = +-FS is 0.829 for gmx and 0.593 for gm at tt, ss_hot and ff_cold (runs of
-2026-12-25, extracted cells), against 0.833 and 0.595 by design. The whole multiplier's benches
-still simulate both from their schematics.
+| Configuration | Cell | Area | Row | tt | ss_hot | ff_cold | Limits |
+|---|---|---|---|---|---|---|---|
+| `signoff/gmx.toml` | X transconductor | 59,944 um2 | modulation at +-FS | 0.8297 | 0.8292 | 0.8295 | 0.80 to 0.86 |
+| `signoff/gm.toml` | Y transconductor | 78,170 um2 | modulation at +-FS | 0.5932 | 0.5929 | 0.5930 | 0.57 to 0.62 |
+| `signoff/core.toml` | core | 120,090 um2 | product_error | 0.41% | 0.42% | 0.65% | 1% of FS |
+| `signoff/out.toml` | output stage | 56,074 um2 | fold_gain | -0.002% | -0.001% | -0.017% | +-0.5% |
+
+The core's planted layout fault (the quad not crossed) fails LVS, and the output stage's (DP and DN
+swapped in the schematic and the drawing alike) fails fold_gain at -200%. The run of
+`signoff/nowlan_quad.toml` caught its two planted circuit faults: the bias OTA without its Miller
+capacitor fails ota_phase_margin, and the X diodes drawn at 0.5 um fail x_slope_match. The run of
+`signoff/divider.toml` caught its planted fault: the X transconductor left on PB fails
+divider_gain_z04. Figures not met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -127,10 +129,9 @@ runs every testbench at the corners of `signoff/nowlan_quad.limits.toml` and hol
 the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The last runs of `signoff/nowlan_quad.toml`, `signoff/divider.toml` and `signoff/core.toml`
-(2026-12-25) ended in SIGNOFF PASS, with every row of the locked limits met at every corner, the
-lock comparison passed and every planted fault caught. The last runs of `signoff/out.toml`,
-`signoff/gmx.toml` and `signoff/gm.toml` (2026-12-25) ended in SIGNOFF PASS as well. No `--release`
+The last runs of all six configurations (2026-12-25: `nowlan_quad`, `divider`, `gmx`, `gm`, `core`
+and `out`) ended in SIGNOFF PASS, with every row of the locked limits met at every corner on the
+extracted signal path, the lock comparison passed and every planted fault caught. No `--release`
 run was made of this state.
 
 | Corner | Process | VDD | Temperature | R and C |
@@ -142,16 +143,17 @@ run was made of this state.
 
 ## Using the project
 
-You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, `signoff` and Python 3.11 with the
-packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
+You need ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, `signoff` and
+Python 3.11 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists the seven leaf schematics into `build/xschem/` |
-| `make sim` | netlists the cells, draws the core, the transconductors and the output stage and runs the product transient at tt, printing `product_error_pct` |
+| `make sim` | netlists the cells, draws and extracts the core, the transconductors and the output stage and runs the product transient at tt, printing `product_error_pct` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list |
 | `make blocks` | the block testbenches of bias, zconv, gm and core at tt |
 | `make layout` | draws the core, both transconductors and the output stage in Magic (`layout/core.tcl`, `layout/gmx.tcl`, `layout/gm.tcl`, `layout/out.tcl`) into `build/layout/` |
+| `make extracted` | extracts each drawn cell with `signoff extract` and merges its parallel fingers (`layout/fingers.py`) into `build/extracted/CELL.merged.spice`, the netlists that the whole multiplier's benches simulate |
 | `make gmid` | gm/ID of the core devices at each corner and the divider's density budget, written to `doc/gmid.md` |
 | `make mc200` | 200-sample mismatch runs at tt and ss_cold, recorded in `doc/mismatch.md` |
 | `make mcz` | 30-sample mismatch run of the divider at Z = 0.4 V, tt, added to `doc/mismatch.md` |
