@@ -30,22 +30,22 @@ layout: $(DRAWN:%=build/layout/%.gds)
 # the two transconductors share their placement
 build/layout/gmx.gds build/layout/gm.gds: layout/transconductor.tcl
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@grep '^$*:' build/layout/$*.log
 
 # Magic's extraction of each drawn cell, with its parallel fingers merged into one device each, so
-# that the whole multiplier's benches evaluate 91 transistors instead of 558 (layout/fingers.py)
+# that the whole multiplier's benches evaluate 91 transistors instead of 558 (measure/fingers.py)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 
 extracted: $(EXTRACTED)
 
-build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/fingers.py
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml measure/fingers.py
 	@mkdir -p build/logs
 	signoff extract signoff/$*.toml $* > build/logs/extract_$*.log 2>&1 || { cat build/logs/extract_$*.log; exit 1; }
-	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
+	$(PYTHON) -m measure.fingers build/extracted/$*.spice $@
 
 # main job: the product transient at the typical corner
 sim: netlist layout extracted

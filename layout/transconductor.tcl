@@ -24,25 +24,8 @@ set STRIPE 0.29      ;# source and drain stripe of the 5 V devices
 set RES_W 2.85
 
 # ---- helpers: boxes, vias, taps ------------------------------------------------------------------
-proc on_grid {x} { return [expr {round($x * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-proc via {kind x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    sky130::${kind}_draw
-}
-proc tapbox {diff cont x1 y1 x2 y2} {
-    global TAPW
-    foreach {layer h} [list $diff [expr {$TAPW / 2}] $cont 0.085 li 0.165 mcon 0.085 m1 0.165] {
-        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    }
-}
-proc label_at {text layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $text c $layer
-}
+source layout/draw.tcl
+
 proc fail {message} {
     puts "$::CELL: $message"
     quit -noprompt

@@ -38,18 +38,33 @@ def find_subckt(lines, cell):
     raise DataError(f"no subcircuit {cell}")
 
 
-def break_loops(text, cell, breaks, new_name):
-    """Copy subcircuit cell as new_name with each (instance, terminal) of breaks cut.
-
-    Probe k joins the cut terminal (node lbk_b) to its old net through vlbk and injects
-    through ilbk. Returns the new subcircuit text and the list of (net, probe index).
-    """
+def renamed_subckt(text, cell, new_name):
+    """Lines of subcircuit cell, from .subckt to .ends, renamed new_name."""
     lines = join_lines(text)
     start, end = find_subckt(lines, cell)
     body = lines[start:end + 1]
     header = body[0].split()
     header[1] = new_name
     body[0] = " ".join(header)
+    return body
+
+
+def with_probes(body, probes):
+    """Subcircuit text with probe k's zero-volt source from lbk_b to its net and its injection."""
+    inserts = []
+    for net, number in probes:
+        inserts.append(f"vlb{number} lb{number}_b {net} dc 0 ac 0")
+        inserts.append(f"ilb{number} 0 {net} dc 0 ac 0")
+    return "\n".join(body[:-1] + inserts + body[-1:]) + "\n"
+
+
+def break_loops(text, cell, breaks, new_name):
+    """Copy subcircuit cell as new_name with each (instance, terminal) of breaks cut.
+
+    Probe k joins the cut terminal (node lbk_b) to its old net through vlbk and injects
+    through ilbk. Returns the new subcircuit text and the list of (net, probe index).
+    """
+    body = renamed_subckt(text, cell, new_name)
     probes = []
     for number, (instance, terminal) in enumerate(breaks):
         matches = [i for i, line in enumerate(body) if line.split() and line.split()[0].lower() == instance.lower()]
@@ -62,12 +77,7 @@ def break_loops(text, cell, breaks, new_name):
         words[terminal] = f"lb{number}_b"
         body[matches[0]] = " ".join(words)
         probes.append((net, number))
-    inserts = []
-    for net, number in probes:
-        inserts.append(f"vlb{number} lb{number}_b {net} dc 0 ac 0")
-        inserts.append(f"ilb{number} 0 {net} dc 0 ac 0")
-    body[-1:-1] = inserts
-    return "\n".join(body) + "\n", probes
+    return with_probes(body, probes), probes
 
 
 def nmos_terminals(words):
@@ -84,12 +94,7 @@ def cut_gates(text, cell, cuts, new_name):
     extraction may swap them) has its gate moved to node lbk_b, one node for each cut. Returns
     the new subcircuit text and the list of (gate net, probe index).
     """
-    lines = join_lines(text)
-    start, end = find_subckt(lines, cell)
-    body = lines[start:end + 1]
-    header = body[0].split()
-    header[1] = new_name
-    body[0] = " ".join(header)
+    body = renamed_subckt(text, cell, new_name)
     probes = []
     for number, (drain, gate) in enumerate(cuts):
         hits = 0
@@ -106,12 +111,7 @@ def cut_gates(text, cell, cuts, new_name):
         if hits == 0:
             raise DataError(f"{cell}: no NMOS with drain {drain} and gate {gate}")
         probes.append((gate, number))
-    inserts = []
-    for net, number in probes:
-        inserts.append(f"vlb{number} lb{number}_b {net} dc 0 ac 0")
-        inserts.append(f"ilb{number} 0 {net} dc 0 ac 0")
-    body[-1:-1] = inserts
-    return "\n".join(body) + "\n", probes
+    return with_probes(body, probes), probes
 
 
 def tian_loop_gain(va_v, vb_v, isrc_i):

@@ -3,8 +3,6 @@
 
 import argparse
 import datetime
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.data import DataError, echoed  # noqa: E402
+from measure.document import section_span, spliced, write  # noqa: E402
 from measure.linecycle import shape_error  # noqa: E402
 from measure.post import FULL_SCALE, LINECYCLE_Y  # noqa: E402
 from model.equations import REFERENCE  # noqa: E402
@@ -85,7 +84,8 @@ def section(rows, date):
         "",
         f"Written by `make linecycle` on {date}, which runs",
         "`signoff sim signoff/nowlan_quad.toml linecycle --corner CORNER` at " + corners + ". The",
-        "transistor figures come from the extracted core with the other six cells from their schematics.",
+        "transistor figures come from the extracted gmx, gm, core and out, with bias, levels and zconv from",
+        "their schematics.",
         "The model figures use the parameter files in `model/corners/`. The testbench has no row, so the",
         "sign-off and CI leave it out.",
     ]
@@ -96,27 +96,16 @@ def splice(document, text):
     """The document with its section replaced by text, or text placed before the curves."""
     lines = document.splitlines()
     new = text.rstrip("\n").splitlines()
-    starts = [index for index, line in enumerate(lines) if line.rstrip() == HEADING]
-    if len(starts) > 1:
-        raise LinecycleError(f"the document holds {len(starts)} sections '{HEADING}'")
-    if starts:
-        start = starts[0]
-        end = next((index for index in range(start + 1, len(lines)) if re.match(r"##? ", lines[index])), len(lines))
-    else:
+    try:
+        span = section_span(lines, HEADING)
+    except ValueError as error:
+        raise LinecycleError(str(error)) from None
+    if span is None:
         following = [index for index, line in enumerate(lines) if line.rstrip() == FOLLOWING]
         if len(following) != 1:
             raise LinecycleError(f"the document holds {len(following)} sections '{FOLLOWING}', expected one")
-        start = end = following[0]
-    after = lines[end:]
-    return "\n".join(lines[:start] + new + [""] * bool(after) + after) + "\n"
-
-
-def write(path, text):
-    # write beside the target and rename, so an interrupted run leaves the old file whole
-    path = Path(path)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+        span = following[0], following[0]
+    return spliced(lines, *span, new)
 
 
 def main(argv):

@@ -4,7 +4,6 @@
 import argparse
 import datetime
 import math
-import os
 import re
 import statistics
 import sys
@@ -14,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.data import DataError, echoed, read_table  # noqa: E402
+from measure.document import section_span, spliced, write  # noqa: E402
 from measure.post import FULL_SCALE  # noqa: E402
 
 FIGURE = "feedthrough_pct"
@@ -220,25 +220,15 @@ def splice(document, text):
     """The document with its divider section replaced by text, or text appended. Every other line is kept."""
     lines = document.splitlines()
     new = text.rstrip("\n").splitlines()
-    starts = [index for index, line in enumerate(lines) if line.rstrip() == HEADING]
-    if len(starts) > 1:
-        raise MismatchError(f"the document holds {len(starts)} sections '{HEADING}'")
-    if not starts:
+    try:
+        span = section_span(lines, HEADING)
+    except ValueError as error:
+        raise MismatchError(str(error)) from None
+    if span is None:
         while lines and not lines[-1].strip():
             lines.pop()
         return "\n".join(lines + [""] * bool(lines) + new) + "\n"
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"##? ", lines[index])), len(lines))
-    after = lines[end:]
-    return "\n".join(lines[:start] + new + [""] * bool(after) + after) + "\n"
-
-
-def write(path, text):
-    # write beside the target and rename, so an interrupted run leaves the old file whole
-    path = Path(path)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    return spliced(lines, *span, new)
 
 
 def main(argv):

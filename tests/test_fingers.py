@@ -1,13 +1,8 @@
 """Known answers of the finger merge."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-
-import fingers  # noqa: E402
+from measure import fingers
 
 EXTRACTED = """\
 * cell, extracted by Magic
@@ -65,4 +60,4 @@ def test_main_reports_a_missing_file(tmp_path, capsys):
     source = tmp_path / "cell.spice"
     source.write_text(EXTRACTED)
     assert fingers.main([str(source), str(tmp_path / "out.spice")]) == 0
-    assert (tmp_path / "out.spice").read_text().startswith("* cell.spice with parallel fingers merged")
+    assert (tmp_path / "out.spice").read_text().startswith("* cell.spice with parallel fingers merged by measure.fingers")

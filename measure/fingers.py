@@ -1,9 +1,10 @@
-#!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted cell: python3 layout/fingers.py IN OUT."""
+"""Merge the parallel fingers of an extracted cell: python3 -m measure.fingers IN OUT."""
 
 import re
 import sys
 from pathlib import Path
+
+from .loopgain import join_lines
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
@@ -50,12 +51,7 @@ def merge(text):
     count: m multiplies the device, and mult scales the kit's mismatch as for the fingers apart.
     The merged device carries the mean junction areas and perimeters of its fingers.
     """
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
+    lines = join_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise FingerError("no subcircuit")
 
@@ -100,7 +96,7 @@ def merge(text):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 layout/fingers.py IN OUT", file=sys.stderr)
+        print("usage: python3 -m measure.fingers IN OUT", file=sys.stderr)
         return 2
     source, target = Path(argv[0]), Path(argv[1])
     try:
@@ -108,7 +104,7 @@ def main(argv=None):
     except (OSError, FingerError) as error:
         print(f"fingers: {source}: {error}", file=sys.stderr)
         return 1
-    header = f"* {source.name} with parallel fingers merged by layout/fingers.py\n"
+    header = f"* {source.name} with parallel fingers merged by measure.fingers\n"
     target.write_text(header + text)
     print(f"fingers: {source} {before} transistors -> {target} {after}")
     return 0

@@ -50,7 +50,7 @@ one corner. The corners are listed in the README.
 | Y nonlinearity | worst deviation from the best-fit line over Y | 0.044% of FS | 0.075% of FS (ss_hot) | 1% of FS | extracted |
 | Nonlinearity | X swept at Y = +-FS | 0.27% of FS | 0.37% of FS (ff_cold) | 1% of FS | extracted |
 | Feedthrough, 3 sigma | X or Y at FS, other at zero, 30 samples | | 2.47% of FS (tt) | +-3% of FS | extracted |
-| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.46% of FS | 2.95% of FS (ss_cold) | +-3% of FS | extracted |
+| Feedthrough, 3 sigma | the same, 200 samples (`make mc200`) | 2.35% of FS | 2.82% of FS (ss_cold) | +-3% of FS | extracted |
 | Output shift, 4.5 to 5.5 V | fixed inputs | 0.094% of FS | 0.21% of FS (ss_cold) | 0.5% of FS | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = 0 | | 465 kHz (ss_hot) | 300 kHz | extracted |
 | Bandwidth, Y to output | Vx = +1 V, Vy = +-0.5 V | | 427 kHz (ss_hot) | 300 kHz | extracted |

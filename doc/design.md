@@ -269,16 +269,16 @@ judge it at every corner.
 
 ## Mismatch
 
-The sign-off's feedthrough row takes 30 fixed-seed samples at tt: 2.74% of FS, 3 sigma of the
-signed worst of the four points (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted
-core). It was 2.41% before the divider mode. The Z converter and the level fill carry no offset to
-these points with Z tied to VREF, but their devices take mismatch draws of their own, so every
+The sign-off's feedthrough row takes 30 fixed-seed samples at tt: 2.47% of FS, 3 sigma of the
+signed worst of the four points (`signoff run signoff/nowlan_quad.toml` of 2026-12-25, gmx, gm, core
+and out extracted). It was 2.74% with the core alone drawn and 2.41% before the divider mode. The
+extraction splits each device into fingers, which take mismatch draws of their own, so every
 sample of the fixed-seed set is new. A sigma from 30 samples scatters by about 13%.
-`make mc200` repeats it with 200 samples: 2.46% of FS at tt and 2.95% of FS at ss_cold
-(`doc/mismatch.md`, extracted core), against 2.43% and -2.88% before the divider mode and -2.24% and
--2.61% before the allocation. The ss_cold figure keeps 0.05% of FS of margin, the least of any row,
-as the offset budget above predicts for -40 C. It is a record outside CI, whose row is judged on 30
-samples at tt.
+`make mc200` repeats it with 200 samples: 2.35% of FS at tt and 2.82% of FS at ss_cold
+(`doc/mismatch.md`, same cells extracted), against 2.46% and 2.95% with the core alone drawn,
+2.43% and -2.88% before the divider mode and -2.24% and -2.61% before the allocation. The ss_cold
+figure keeps 0.18% of FS of margin, as the offset budget above predicts for -40 C. It is a record
+outside CI, whose row is judged on 30 samples at tt.
 
 ## Start-up
 
@@ -328,7 +328,7 @@ Every bench of the whole multiplier simulates the four extractions. Magic extrac
 a device of its own, 558 transistors for the four cells against 91 in their schematics, and the
 whole multiplier's sweeps spent three quarters of their time evaluating them. `make extracted`
 therefore writes Magic's netlist of each cell (`signoff extract`) and merges the fingers that share
-model, W, L and nets into one device with m and mult equal to their count (`layout/fingers.py`),
+model, W, L and nets into one device with m and mult equal to their count (`measure/fingers.py`),
 and the configurations name the merged netlists. signoff still extracts each cell, matches the
 merged netlist against the schematic and checks its capacitance. One dc sweep at tt gives the same
 output within 3 uV and runs four times faster (`doc/notes/extraction-fingers.md`).
@@ -347,7 +347,7 @@ The rows that sat nearest their limits, before the three cells were drawn (core 
 | startup | at most 20 us | 17.3 us | 17.4 us | ss_hot |
 | supply_current | at most 300 uA | 291.5 uA | 291.6 uA | tt |
 | model_agreement | at most 0.5% of FS | 0.21% | 0.41% | ss_hot |
-| feedthrough, 3 sigma of 200 samples | within 3% of FS | 2.95% | MC200_SS_COLD | ss_cold |
+| feedthrough, 3 sigma of 200 samples | within 3% of FS | 2.95% | 2.82% | ss_cold |
 | divider_gain_z04 (project row) | within 4% | -2.99% | -3.23% | ss_hot |
 
 The drawn cells cost the bandwidth 1.5 kHz and the follower margin 0.2 degrees. The model's

@@ -1,6 +1,6 @@
 # Mismatch runs
 
-Written by `make mc200` on 2026-12-25, with the extracted core. The sign-off holds the
+Written by `make mc200` on 2026-12-25, with gmx, gm, core and out extracted. The sign-off holds the
 feedthrough to 3 sigma of 30 samples at tt. These runs repeat the mc testbench with 200 fixed-seed
 samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh most.
 
@@ -8,15 +8,15 @@ samples at tt and at ss_cold, where the weak-inversion offsets of the core weigh
 
 `signoff sim signoff/nowlan_quad.toml mc --corner tt --samples 200` printed:
 
-    mc tt mismatch: feedthrough_pct=-1.673..1.9032(sigma 0.807)
-    row feedthrough, met on the schematic: 2.462973 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.3811 to 2.463
+    mc tt mismatch: feedthrough_pct=-1.8903..1.4447(sigma 0.782)
+    row feedthrough, met on the schematic: 2.354472 % of FS (at least -3, at most 3) at tt, 3sigma of 200 samples; 2 values from -2.3392 to 2.3545
 
 ## ss_cold
 
 `signoff sim signoff/nowlan_quad.toml mc --corner ss_cold --samples 200` printed:
 
-    mc ss_cold mismatch: feedthrough_pct=-2.0481..2.3345(sigma 0.971)
-    row feedthrough, met on the schematic: 2.953804 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.8695 to 2.9538
+    mc ss_cold mismatch: feedthrough_pct=-2.2641..1.8207(sigma 0.94)
+    row feedthrough, met on the schematic: 2.819217 % of FS (at least -3, at most 3) at ss_cold, 3sigma of 200 samples; 2 values from -2.819 to 2.8192
 
 ## Divider feedthrough at Z = 0.4 V
 

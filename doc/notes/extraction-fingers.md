@@ -13,7 +13,7 @@ takes about 560 iterations of gmin stepping instead of about 50. Neither itl1, i
 rshunt changed that (iterations counted with `rusage`), so the cost per iteration had to fall.
 
 Fix: `make extracted` writes Magic's netlist of each drawn cell with `signoff extract`, and
-`layout/fingers.py` merges the fingers that share model, W, L and all four nets, with drain and
+`measure/fingers.py` merges the fingers that share model, W, L and all four nets, with drain and
 source in either order, into one device with m and mult equal to their count. m multiplies the
 device, and mult scales the kit's mismatch sigma by 1/sqrt(mult), as the fingers drawn apart give.
 Each merged device carries its fingers' mean junction areas and perimeters, and every capacitor of
