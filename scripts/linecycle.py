@@ -85,9 +85,8 @@ def section(rows, date):
         f"Written by `make linecycle` on {date}, which runs",
         "`signoff sim signoff/nowlan_quad.toml linecycle --corner CORNER` at " + corners + ". The",
         "transistor figures come from the extracted gmx, gm, core and out, with bias, levels and zconv from",
-        "their schematics.",
-        "The model figures use the parameter files in `model/corners/`. The testbench has no row, so the",
-        "sign-off and CI leave it out.",
+        "their schematics. The model figures use the parameter files in `model/corners/`. The testbench",
+        "has no row, so the sign-off and CI leave it out.",
     ]
     return "\n".join(lines) + "\n"
 

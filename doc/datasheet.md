@@ -151,14 +151,14 @@ it keeps any offset, which distorts the line current, so the shape error comes c
 
 | Corner | THD, transistors | THD, model | Shape error rms, transistors | Shape error rms, model |
 |---|---|---|---|---|
-| tt | 0.187% | 0.145% | 0.189% | 0.145% |
-| ss_cold | 0.217% | 0.168% | 0.219% | 0.168% |
+| tt | 0.186% | 0.141% | 0.188% | 0.141% |
+| ss_cold | 0.218% | 0.152% | 0.220% | 0.152% |
 
 Written by `make linecycle` on 2026-12-25, which runs
 `signoff sim signoff/nowlan_quad.toml linecycle --corner CORNER` at tt and ss_cold. The
-transistor figures come from the extracted core with the other six cells from their schematics.
-The model figures use the parameter files in `model/corners/`. The testbench has no row, so the
-sign-off and CI leave it out.
+transistor figures come from the extracted gmx, gm, core and out, with bias, levels and zconv from
+their schematics. The model figures use the parameter files in `model/corners/`. The testbench
+has no row, so the sign-off and CI leave it out.
 
 ## Curves
 
