@@ -177,17 +177,27 @@ the model with the whole multiplier. `model/corners/` holds these files from the
 copied by `make parameters`, so the model runs on a fresh clone.
 
 `.ci/run` installs the Python packages, checks for ngspice, xschem, Magic, netgen, KLayout, signoff
-and the kit, runs `make sim` on the clean checkout and then calls `make test`, which runs every
-sign-off configuration side by side. The last whole CI run, on a clean clone with an empty HOME and
-the locked limits beside it (2026-12-25), took 13.3 minutes on 8 cores: `make sim` 92 s and `make
-test` 705 s, with SIGNOFF PASS on all three configurations. Three clean-clone runs of this state and
-its last edits took 13.3 to 14.7 minutes, so about a minute is left under 15. Nearly all of it is
-the sign-off runs, about 77 CPU minutes. The gmx and gm configurations came after these runs. Each
-takes 9 to 14 s of wall time alone with two jobs (`signoff run signoff/gmx.toml -j 2` and
-`signoff run signoff/gm.toml -j 2` of 2026-12-25), and no whole CI run has been timed with them. Under the kit's HSPICE compatibility every point of a DC
-sweep falls back to gmin stepping, so the dc, ysweep, psr and divider decks solve with KLU, stop
-Newton after 12 iterations and start the operating point in gmin stepping (noopiter), which gives
-the same figures in under half the time.
+and the kit, builds the netlists, the layouts and their extractions (`make netlist`, then
+`make -j 4 layout extracted`), runs `make sim` on the clean checkout and then calls `make test`,
+which runs the six sign-off configurations side by side: the multiplier's on eight jobs, the
+divider's on four and each drawn cell's on two. CI_TIME_SENTENCE
+
+| Part | Wall time | Run |
+|---|---|---|
+| `signoff run signoff/gmx.toml -j 2` | 10 s (DRC 8 s, LVS 3 s, extraction 2 s, row 10 s) | alone, 2026-12-25 |
+| `signoff run signoff/gm.toml -j 2` | 12 s (DRC 9 s, LVS 3 s, extraction 3 s, row 12 s) | alone, 2026-12-25 |
+| `signoff run signoff/out.toml -j 2` | 28 s (DRC 12 s, LVS 5 s, extraction 5 s, row 15 s, fault 12 s) | alone, 2026-12-25 |
+| `signoff run signoff/nowlan_quad.toml -j 8` | 5.4 min (rows 162 s, faults 163 s, the rest extraction) | alone, gmx, gm, core and out extracted, 2026-12-25 |
+| `make signoff`, six configurations side by side | 13.7 min, 91 CPU minutes, on Magic's netlists | 2026-12-25 |
+| the same, on the merged netlists | 7.7 min, 35 CPU minutes | 2026-12-25 |
+
+Magic extracts every finger of a transistor as a device, and the whole multiplier's sweeps spent
+three quarters of their time evaluating the 558 transistors of the four drawn cells. The benches
+therefore simulate the extractions with parallel fingers merged, 91 transistors, which gives the
+same outputs within 3 uV (`doc/notes/extraction-fingers.md`). Under the kit's HSPICE compatibility
+every point of a DC sweep is solved like a fresh operating point, so the dc, ysweep, psr and
+divider decks solve with KLU, stop Newton after 12 iterations and start each point in gmin
+stepping (noopiter).
 
 ## Documents
 
