@@ -11,6 +11,10 @@ path). `signoff sim signoff/nowlan_quad.toml model --corner ss_hot --schematic` 
 0.411% with every cell from its schematic, so the layout is not the cause.
 
 The difference is a gain error that grows linearly with X to 0.41% of FS at X = +-FS, with no
-shape. The earlier figure rested on fits at the wrong currents, which happened to lean the other
-way. The row keeps 0.09% of FS to its 0.5% limit. Which fit carries the gain error at ss_hot is
+shape. Against the parameter files of the earlier run (`model/corners/ss_hot.toml` before and after
+`make parameters`), the quad's slope factor rose by 0.35% and the lower pair's by 0.32%, the X and Y
+diodes' by 0.13% and 0.20%. The model's small-signal gain goes as (n_DX / n_Q)(n_DY / n_L), which
+fell by 0.33%; the transconductors, I_EE and the fold moved by less than 0.06%. The earlier figure
+rested on fits at currents that the multiplier does not run at ss_hot, which happened to lean the
+other way. The row keeps 0.09% of FS to its 0.5% limit. Which fit carries the gain error at ss_hot is
 left to the trace by block that the line-cycle THD also needs (`doc/notes/linecycle-thd.md`).
