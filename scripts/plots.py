@@ -32,7 +32,7 @@ def transfer(run, target):
     for name in SWEEPS:
         rows = np.loadtxt(run / "dc" / "tt" / f"dc_{name}")
         axis.plot(rows[:, 1], rows[:, 7], label=f"Vy = {float(name):+.1f} V")
-    finish(fig, axis, "Vx (V)", "V(OUTP) - V(OUTN) (V)", "DC transfer, tt, extracted core",
+    finish(fig, axis, "Vx (V)", "V(OUTP) - V(OUTN) (V)", "DC transfer, tt, extracted cells",
            target / "transfer_tt.png")
 
 
@@ -47,7 +47,7 @@ def response(run, target):
     axis.set_xlim(1e3, 1e8)
     axis.set_ylim(-40, 5)
     finish(fig, axis, "frequency (Hz)", "Y to output, normalised (dB)",
-           "Y to output at Vx = +1 V, ss_hot, extracted core", target / "response_ss_hot.png")
+           "Y to output at Vx = +1 V, ss_hot, extracted cells", target / "response_ss_hot.png")
 
 
 def startup(run, target):
@@ -61,7 +61,7 @@ def startup(run, target):
             axis.plot(rows[:, 0] * 1e6, rows[:, 1], linestyle="--", label=f"OUTP, {label}")
         else:
             axis.plot(rows[:, 0] * 1e6, rows[:, 5], label=f"OUTP - OUTN, {label}")
-    finish(fig, axis, "time (us)", "V (V)", "Start-up, tt, extracted core", target / "startup_tt.png")
+    finish(fig, axis, "time (us)", "V (V)", "Start-up, tt, extracted cells", target / "startup_tt.png")
 
 
 def mismatch(folder, target):
@@ -80,7 +80,7 @@ def mismatch(folder, target):
     for limit in (-3, 3):
         axis.axvline(limit, color="gray", linewidth=0.8)
     finish(fig, axis, "feedthrough (% of FS)", "samples",
-           "Feedthrough, 200 samples, extracted core", target / "mismatch_feedthrough.png")
+           "Feedthrough, 200 samples, extracted cells", target / "mismatch_feedthrough.png")
 
 
 def divider(run, target):
@@ -101,7 +101,7 @@ def divider(run, target):
         axis.plot(vz, vout, marker="o", markersize=3, label=f"{corner}, worst error {error:.2f}% of FS")
     vz, _, ideal = curves["tt"]
     axis.plot(vz, ideal, color="black", linestyle="--", linewidth=0.8, zorder=3, label="1.2 Vx Vy Vref / Z^2")
-    finish(fig, axis, "Z (V)", "V(OUTP) - V(OUTN) (V)", "Divider at Vx = Vy = +1/3 V, extracted core",
+    finish(fig, axis, "Z (V)", "V(OUTP) - V(OUTN) (V)", "Divider at Vx = Vy = +1/3 V, extracted cells",
            target / "divider_z.png")
 
 

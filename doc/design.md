@@ -506,8 +506,8 @@ at Z = 0.6, 0.8, 1.0 and 1.2 V, so 300 kHz is kept from Z = 1.10 V up (zac, same
 = 0.4 V with X = Y = +FS Z / 1.2 V takes 50.8 us at worst, at ss_cold after the supply ramp, and 34
 to 37 us at the other corners (zstartup, same run), set by the weak X diode's settling on a third of
 its current. The feedthrough at Z = 0.4 V over 30 samples at tt is recorded by `make mcz` in
-`doc/mismatch.md`: 3 sigma is +3.83% of FS (`make mcz` of 2026-12-25, extracted core), against the
-multiplier's 3% at FS. The specification sets no divider limit for these three, and
+`doc/mismatch.md`: 3 sigma is -3.71% of FS (`make mcz` of 2026-12-25, gmx, gm, core and out
+extracted), against the multiplier's 3% at FS. The specification sets no divider limit for these three, and
 `signoff/pending` lists them against the multiplier's.
 
 The planted fault `tests/faults/x_on_vref.patch` leaves the X transconductor on PB. Every locked row

@@ -25,7 +25,8 @@ points drive X or Y to +-FS/3 (0.333 V) with the other input at zero. Z = 0.4 V 
 lowest Z, where the inputs are smallest and every offset weighs most against them. The output is
 given in percent of the 1 V full scale, as in the multiplier's feedthrough row.
 
-Written by `make mcz` on 2026-12-25, with the extracted core. It ran 30 fixed-seed mismatch samples at tt:
+Written by `make mcz` on 2026-12-25, with gmx, gm, core and out extracted. It ran 30 fixed-seed
+mismatch samples at tt:
 
     signoff sim signoff/divider.toml mcz --corner tt --samples 30 --out build/mismatch/z04
 
@@ -35,9 +36,9 @@ it is the end farthest from zero, with its sign.
 | Figure | Value |
 |---|---|
 | Samples | 30 |
-| Mean | 0.056 % of FS |
-| Sigma | 1.257 % of FS |
-| 3 sigma | 3.826 % of FS |
+| Mean | -0.403 % of FS |
+| Sigma | 1.103 % of FS |
+| 3 sigma | -3.713 % of FS |
 | Worst point | X = -FS/3, Y = 0 |
 
 The table below gives each point on its own, in percent of FS. The worst point is the one whose
@@ -46,10 +47,10 @@ counts the samples in which the point gave the output farthest from zero.
 
 | Point | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Worst in samples |
 |---|---|---|---|---|---|
-| X = +FS/3, Y = 0 | 0.153 | 0.782 | -2.194 | 2.499 | 5 of 30 |
-| X = -FS/3, Y = 0 | -0.054 | 0.898 | -2.748 | 2.640 | 10 of 30 |
-| Y = +FS/3, X = 0 | -0.152 | 0.733 | -2.350 | 2.046 | 7 of 30 |
-| Y = -FS/3, X = 0 | 0.265 | 0.780 | -2.075 | 2.605 | 8 of 30 |
+| X = +FS/3, Y = 0 | 0.046 | 0.827 | -2.436 | 2.528 | 8 of 30 |
+| X = -FS/3, Y = 0 | -0.091 | 0.845 | -2.625 | 2.443 | 8 of 30 |
+| Y = +FS/3, X = 0 | -0.108 | 0.682 | -2.154 | 1.938 | 4 of 30 |
+| Y = -FS/3, X = 0 | -0.062 | 0.830 | -2.552 | 2.428 | 10 of 30 |
 
 The 3 sigma figure reaches farther than any point on its own. Each sample's figure is the output
 farthest from zero of its four points, so the figures fall on both sides of zero and their sigma
