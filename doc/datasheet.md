@@ -98,7 +98,7 @@ VREF.
 | Diode slope match at Z = 0.4 V | n of each diode pair over n of its pair, less 1 | X +1.79%, Y +1.83% | X +2.35% (ff_cold), Y +2.12% (ss_cold) | +-3% (project rows) | extracted, model bench |
 | Z converter phase margin | Z = 1.2 and 0.4 V | 76.3 deg | 73.2 deg (ss_hot) | 55 deg (project row) | extracted |
 | Bandwidth, Y to output, Z = 0.4 V | worst of Y = 0, +-FS Z/2.4 V, +-FS Z/1.2 V, Vx = +FS Z/1.2 V | | 153 kHz (ss_hot) | printed | extracted |
-| Smallest Z with 300 kHz | the same, Z from 0.4 to 1.2 V | | 1.10 V (ss_hot) | printed | extracted |
+| Smallest Z with 300 kHz | the same, Z from 0.4 to 1.2 V | | 1.11 V (ss_hot) | printed | extracted |
 | Start-up at Z = 0.4 V | X = Y = +FS Z/1.2 V, from VDD at 90% or EN | 36.1 us | 50.9 us (ss_cold) | printed | extracted |
 | Feedthrough at Z = 0.4 V, 3 sigma | X or Y at +-FS/3, 30 samples (`make mcz`) | | -3.71% of FS (tt) | printed | extracted |
 | Reference THD at Z = 0.4 V | Y = +FS Z/1.2 V, X a rectified 50 Hz sine of FS Z/1.2 V | 0.257% | 0.332% (ff_cold) | | model |

@@ -470,14 +470,14 @@ matches move by +0.3% to +1.4% (X) and +2.0% to +2.8% (Y), and the core's own no
 0.4% of FS. The X diodes and the quad sit deep in weak inversion at Z = 1.2 V (IC up to 0.013). The
 Y diodes and the lower pair run at IC 0.08 to 0.13, the edge of weak inversion, so the Y pair takes
 the larger share. The model bench's block fits agree (bench model of `signoff run
-signoff/nowlan_quad.toml` of 2026-12-25, extracted core):
+signoff/nowlan_quad.toml` of 2026-12-25, gmx, gm, core and out extracted):
 
 | Corner | x_slope_match, Z = Vref | Z = 0.4 V | y_slope_match, Z = Vref | Z = 0.4 V |
 |---|---|---|---|---|
-| tt | +1.00% | +1.82% | -0.61% | +1.84% |
-| ss_hot | +0.53% | +0.78% | -1.31% | -0.37% |
-| ss_cold | +1.17% | +2.09% | -0.44% | +2.02% |
-| ff_cold | +1.14% | +2.06% | -0.45% | +2.01% |
+| tt | +0.97% | +1.79% | -0.62% | +1.83% |
+| ss_hot | +0.31% | +0.34% | -1.42% | -0.72% |
+| ss_cold | +1.06% | +1.90% | -0.45% | +2.12% |
+| ff_cold | +1.29% | +2.35% | -0.47% | +1.73% |
 
 The divider benches sweep X at Y = +-FS Z / 1.2 V and +-FS Z / 2.4 V at each Z and fit one slope
 against 1.2 Vx Vy Vref / Z^2 (`benches/divider.sp` for Z = 0.6, 0.8 and 1.2 V,
@@ -485,26 +485,26 @@ against 1.2 Vx Vy Vref / Z^2 (`benches/divider.sp` for Z = 0.6, 0.8 and 1.2 V,
 
 | Corner | Gain error at Z = 0.4, 0.6, 0.8, 1.2 V | Nonlinearity at Z = 0.4, 0.6, 0.8, 1.2 V (% of FS) |
 |---|---|---|
-| tt | -0.90%, -1.05%, -1.32%, -1.57% | 0.62, 0.49, 0.39, 0.23 |
-| ss_hot | -2.99%, -2.34%, -2.22%, -2.14% | 0.46, 0.35, 0.26, 0.13 |
-| ss_cold | +0.37%, -0.30%, -0.83%, -1.41% | 0.68, 0.54, 0.43, 0.27 |
-| ff_cold | -1.78%, -1.53%, -1.46%, -1.31% | 0.69, 0.57, 0.48, 0.34 |
+| tt | -0.93%, -1.09%, -1.36%, -1.62% | 0.62, 0.49, 0.39, 0.23 |
+| ss_hot | -3.23%, -2.51%, -2.37%, -2.26% | 0.46, 0.35, 0.26, 0.13 |
+| ss_cold | +0.33%, -0.35%, -0.88%, -1.48% | 0.68, 0.54, 0.43, 0.27 |
+| ff_cold | -1.82%, -1.58%, -1.52%, -1.38% | 0.69, 0.57, 0.48, 0.34 |
 
-Figures from `signoff run signoff/divider.toml` of 2026-12-25, extracted core. The gain stays within
-+-4% at every Z, and the nonlinearity within 1% of FS (rows divider_gain and divider_nonlinearity
+Figures from `signoff run signoff/divider.toml` of 2026-12-25, gmx, gm, core and out extracted. The
+gain stays within +-4% at every Z, and the nonlinearity within 1% of FS (rows divider_gain and divider_nonlinearity
 for Z = 0.6 to 1.2 V, divider_gain_z04 and divider_nonlinearity_z04 for Z = 0.4 V). The nonlinearity
 rises by about 0.4% of FS from Z = 1.2 to 0.4 V at every corner, as the gm/ID budget predicts for
-the core. The gain moves by -0.85% (ss_hot) to +1.78% (ss_cold) from Z = 1.2 to 0.4 V, not as the
+the core. The gain moves by -0.97% (ss_hot) to +1.81% (ss_cold) from Z = 1.2 to 0.4 V, not as the
 core's share in the budget (+1.2% to +2.8%), so the other blocks that follow Z, the transconductors
 and the Z converter, move it too. They were not traced block by block. The least margin is at
-ss_hot, Z = 0.4 V, where the gain error reaches -2.99%.
+ss_hot, Z = 0.4 V, where the gain error reaches -3.23% (-2.99% with the core alone drawn).
 
 The bandwidth and the start-up of the divider are its own figures, printed beside the multiplier's
 rows as stretch rows of the project. At Z = 0.4 V every weak side of the Y path runs on a third of
-its current, and the worst-Y bandwidth at ss_hot falls to 155 kHz. It is 208, 249, 284 and 316 kHz
-at Z = 0.6, 0.8, 1.0 and 1.2 V, so 300 kHz is kept from Z = 1.10 V up (zac, same run). Start-up at Z
-= 0.4 V with X = Y = +FS Z / 1.2 V takes 50.8 us at worst, at ss_cold after the supply ramp, and 34
-to 37 us at the other corners (zstartup, same run), set by the weak X diode's settling on a third of
+its current, and the worst-Y bandwidth at ss_hot falls to 153 kHz. It is 206, 247, 282 and 315 kHz
+at Z = 0.6, 0.8, 1.0 and 1.2 V, so 300 kHz is kept from Z = 1.11 V up (zac, same run). Start-up at Z
+= 0.4 V with X = Y = +FS Z / 1.2 V takes 50.9 us at worst, at ss_cold after the supply ramp, and 34
+to 36 us at the other corners (zstartup, same run), set by the weak X diode's settling on a third of
 its current. The feedthrough at Z = 0.4 V over 30 samples at tt is recorded by `make mcz` in
 `doc/mismatch.md`: 3 sigma is -3.71% of FS (`make mcz` of 2026-12-25, gmx, gm, core and out
 extracted), against the multiplier's 3% at FS. The specification sets no divider limit for these three, and
