@@ -91,9 +91,10 @@ I_U / 5 = 1.92 uA, and I_U = 9.6 uA.
 | R_L | 6 R_U | (I_EE / 2 + I_B) R_L = 1.44 V common mode, I_EE m_x m_y / 2 = 6.7 uA a side at full scale gives +-0.5 V |
 | PK branch | 3.8 uA | one unit into an NMOS mirror, RKB (4 x 362 um) and two PMOS diodes |
 
-The supply current at tt is 291.5 uA against the 300 uA limit, with the Z converter and the level
-fill, Z tied to VREF (idd testbench, extracted core, `signoff run signoff/nowlan_quad.toml` of
-2026-12-25). Before the divider mode it was 282.0 uA.
+The supply current at tt is 291.6 uA against the 300 uA limit, with the Z converter and the level
+fill, Z tied to VREF (idd testbench, gmx, gm, core and out extracted, `signoff run
+signoff/nowlan_quad.toml` of 2026-12-25). It was 291.5 uA with the core alone drawn and 282.0 uA
+before the divider mode.
 
 ## Supply budget
 
@@ -122,7 +123,7 @@ Every branch drawn from VDD at tt with the inputs at zero, in units u = 1.92 uA:
 | out | fold inputs, I_EE / 2 + I_B a side | 38.4 | Y | quad drains; I_B keeps the weak quad source fast |
 | out | fold outputs into R_L | 38.4 | Y | output and its common mode, (I_EE / 2 + I_B) R_L = 1.44 V |
 | out | cascode bias PK, 2 u | 3.8 | both | fold cascode headroom at ss_cold |
-| | sum of design values | 293.6 | | idd testbench: 291.5 uA |
+| | sum of design values | 293.6 | | idd testbench: 291.6 uA |
 
 The X path draws 63.4 uA (82.1 uA before), the Y path 113.3 uA (82.1 uA before), the fold 80.6 uA,
 of which 53.8 uA carry I_EE and 23.0 uA carry I_B, and the bias cell 21.1 uA (28.7 uA before, the
@@ -288,9 +289,10 @@ capacitor C_T (about 2 pF to VDD) is reset to VDD while EN is low and is dischar
 tail reference, so it starts only once the tail sink is on. Until C_T crosses the inverter
 threshold, each diode pair is shorted, so both gates of a pair charge on 2 I_O and start from x = y
 = 0. After the release the weak diode of each pair settles with its own pole, which for X at +FS is
-the slowest part. The startup row's worst is 17.3 us at ss_hot, 15.5 us at ss_cold and 13.8 us at tt
-(`signoff run signoff/nowlan_quad.toml` of 2026-12-25, extracted core), against 18.9, 18.3 and 15.4
-us before the divider mode. The gain was not traced node by node. PBZ settles after PB, so the fill
+the slowest part. The startup row's worst is 17.4 us at ss_hot, 16.0 us at ss_cold and 13.7 us at tt
+(`signoff run signoff/nowlan_quad.toml` of 2026-12-25, gmx, gm, core and out extracted), against
+17.3, 15.5 and 13.8 us with the core alone drawn and 18.9, 18.3 and 15.4 us before the divider
+mode. The gain was not traced node by node. PBZ settles after PB, so the fill
 mirrors can carry current into SX, SY and the shorted X pair during the first microseconds. The
 startup testbench judges OUTP, OUTN and their difference, each within 10 mV of its final value.
 
