@@ -155,8 +155,9 @@ linecycle: netlist layout extracted
 	    { cat build/linecycle/$$corner.txt; echo "linecycle: signoff sim failed at $$corner"; exit 1; }; \
 	  cat build/linecycle/$$corner.txt; \
 	  echo "linecycle: $$corner took $$(( $$(date +%s) - start )) s"; \
-	  $(PYTHON) -m measure.post linecycle build/linecycle/$$corner/spec/linecycle/$$corner \
-	    > build/linecycle/$$corner.figures || exit 1; \
+	  post=build/linecycle/$$corner/spec/linecycle/$$corner/post.log; \
+	  test -s $$post || { echo "linecycle: no figures from the post at $$corner"; exit 1; }; \
+	  cp $$post build/linecycle/$$corner.figures; \
 	  cat build/linecycle/$$corner.figures; \
 	done
 	$(PYTHON) scripts/linecycle.py build/linecycle --corners $(LINECYCLE_CORNERS) --parameters model/corners --doc doc/datasheet.md

@@ -11,6 +11,11 @@ NGSPICE_ERROR = re.compile(r"^\s*error\b|\bfatal\b|timestep too small|singular m
                            r"is not available or has zero length", re.IGNORECASE)
 
 
+# scale suffixes of SPICE numbers; a value may carry a unit after its suffix (2pF) where units is set
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$", re.IGNORECASE)
+
+
 class DataError(ValueError):
     """A table that is missing, empty or not numeric."""
 
@@ -34,6 +39,15 @@ def echoed(log, name, count):
     if len(found) != 1:
         raise DataError(f"'{name} =' printed {len(found)} times")
     return numbers(found[0].split("=", 1)[1].split(), count, f"'{name} ='")
+
+
+def spice_number(text, units=False):
+    """A SPICE value with its scale suffix, such as 2p, 1.34274k or 3.1e-13 (2pF too with units)."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match or (match.group(3) and not units):
+        raise DataError(f"not a SPICE number: {text!r}")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def read_table(path, columns):

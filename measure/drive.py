@@ -240,6 +240,11 @@ def write_drive(folder, header, netlist, root, point=(), inner=INNER):
     return values
 
 
+def includes_drive(lines):
+    """True when deck lines include drive.spice."""
+    return any(line.split()[:2] == [".include", "drive.spice"] for line in lines)
+
+
 def bench_deck(deck_text, header, netlist, schematics):
     """The block bench behind the models and cells; its own includes of drive.spice are kept."""
     lines = deck_text.splitlines()

@@ -1,13 +1,11 @@
 """Merge the parallel fingers of an extracted cell: python3 -m measure.fingers IN OUT."""
 
-import re
 import sys
 from pathlib import Path
 
+from .data import DataError, spice_number
 from .loopgain import join_lines
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -17,11 +15,10 @@ class FingerError(ValueError):
 
 def value(text):
     """A SPICE number with its scale suffix."""
-    match = NUMBER.match(text)
-    if not match:
-        raise FingerError(f"not a number: {text}")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return spice_number(text)
+    except DataError as error:
+        raise FingerError(str(error)) from None
 
 
 def transistor(words):

@@ -162,13 +162,14 @@ def uses_harness(deck):
 
 def compose(name, header, netlist, root):
     """A deck for one block run: models, cells, top and harness where used, the bench."""
+    from .drive import includes_drive
     from .loopgain import without_includes
     parts = [f"* model characterisation: {name}", f".include {header}", f".include {netlist}"]
     deck = (root / "benches" / "model" / f"{name}.sp").read_text()
     if uses_harness(deck):
         parts.append(without_includes((root / "netlist" / "nowlan_quad.spice").read_text()))
         parts.append(without_includes((root / "benches" / "harness.spice").read_text()))
-    if any(line.split()[:2] == [".include", "drive.spice"] for line in deck.splitlines()):
+    if includes_drive(deck.splitlines()):
         parts.append(".include drive.spice")
     parts.append(without_includes(deck))
     return "\n".join(parts) + "\n"

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.data import DataError, ngspice_errors  # noqa: E402
-from measure.drive import write_drive  # noqa: E402
+from measure.drive import includes_drive, write_drive  # noqa: E402
 CONFIG = ROOT / "signoff" / "nowlan_quad.toml"
 LIMITS = ROOT / "signoff" / "nowlan_quad.limits.toml"
 KIT = Path("sky130A") / "libs.tech" / "combined"
@@ -239,7 +239,7 @@ def run(bench, corner, folder, netlists, rows):
                                        f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
     # take a stand-in drive from the whole multiplier at the same corner
-    if any(line.split()[:2] == [".include", "drive.spice"] for line in deck):
+    if includes_drive(deck):
         (folder / "header.spice").write_text("\n".join(corner_header(corner)) + "\n")
         try:
             write_drive(folder, str(folder / "header.spice"), "", ROOT)

@@ -4,7 +4,6 @@
 import argparse
 import datetime
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -14,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from crossings import Corner, CrossingError, corner_header  # noqa: E402
-from measure.data import DataError  # noqa: E402
+from measure.data import DataError, spice_number as data_number  # noqa: E402
+from measure.loopgain import find_subckt  # noqa: E402
 from measure.drive import (HARNESS, TOP, join_lines, printed_values, read, run_ngspice,  # noqa: E402
                            top_cell, write_drive)
 
@@ -35,8 +35,6 @@ FREQUENCY = 1e5
 # residue means a device or a voltage went missing on the way.
 BALANCE = 0.01
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -106,12 +104,11 @@ class PoleError(RuntimeError):
 
 
 def spice_number(text):
-    """A SPICE value with its scale suffix, such as 2p or 3.1e-13."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise PoleError(f"not a SPICE number: {text!r}")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    """A SPICE value with its scale suffix, such as 2p, 2pF or 3.1e-13."""
+    try:
+        return data_number(text, units=True)
+    except DataError as error:
+        raise PoleError(str(error)) from None
 
 
 def roles_of(model, count):
@@ -127,15 +124,12 @@ def roles_of(model, count):
 def subckt_body(text, cell):
     """Ports and body lines of one subcircuit, continuations folded in."""
     lines = [line for line in join_lines(text) if line.strip() and not line.lstrip().startswith("*")]
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            start = index
-        elif words[0].lower() == ".ends" and start is not None:
-            ports = [word for word in lines[start].split()[2:] if "=" not in word]
-            return ports, lines[start + 1:index]
-    raise PoleError(f"no subcircuit {cell}")
+    try:
+        start, end = find_subckt(lines, cell)
+    except DataError as error:
+        raise PoleError(str(error)) from None
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    return ports, lines[start + 1:end]
 
 
 def parse_device(line):

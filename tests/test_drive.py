@@ -180,7 +180,6 @@ def test_stand_in_benches_take_the_drive():
         used = instances(text)
         if "harness" in used or not used & PROJECT_CELLS or name in REAL_NEIGHBOURS:
             continue
-        includes = [line.split()[1] for line in text.splitlines() if line.split()[:1] == [".include"]]
-        assert "drive.spice" in includes, f"{name} stands in for neighbours with typed values"
+        assert drive.includes_drive(text.splitlines()), f"{name} stands in for neighbours with typed values"
         checked += 1
     assert checked >= 6

@@ -376,3 +376,13 @@ def test_cut_gates_on_the_schematic():
         assert path.is_file(), f"{path} missing: run make netlist"
         _, probes = loopgain.cut_gates(path.read_text(), cell, [("SP", "DP"), ("SN", "DN")], f"{cell}_lb")
         assert probes == [("DP", 0), ("DN", 1)]
+
+
+def test_spice_number_scales_and_units():
+    assert data.spice_number("1.34274k") == pytest.approx(1342.74)
+    assert data.spice_number("2.5e-13") == pytest.approx(2.5e-13)
+    assert data.spice_number("3meg") == pytest.approx(3e6)
+    assert data.spice_number("2pF", units=True) == pytest.approx(2e-12)
+    for garbled in ("2pF", "x", "", "1.2.3", "k"):
+        with pytest.raises(data.DataError):
+            data.spice_number(garbled)

@@ -28,3 +28,11 @@ swept with `noopiter` took 25 iterations a point of gmin stepping (2 in the defa
 whole multiplier about 560 a point. The sweeps are therefore as slow as one operating point a
 point, and the time goes into device evaluation; fewer devices help where solver options do not
 (`doc/notes/extraction-fingers.md`).
+
+## Zero-volt probes on bias pins stall the operating point
+
+The first operating point of `measure.drive` put a zero-volt source in series with every pin of
+every instance of the top cell, 92 of them. Dynamic gmin stepping then failed and true gmin
+stepping took 4 minutes at tt, against 2 s with no probes (2026-12-25, hsa, extracted core). With
+probes on the signal pins alone (no VDD, VSS, PB, PC, PBZ, NC, EN, VREF, Z, INP or INN) it takes 2
+s again, and no bench needs the currents of those pins. `measure.drive` leaves them unprobed.
