@@ -60,7 +60,7 @@ run.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_error | within +-4% | -2.25% | ss_hot | extracted | met |
+| gain_error | within +-4% | -2.25% | ss_hot | extracted | met, for a part without mismatch; mismatch spreads the gain of each part, and some parts at ss_hot fall outside +-4% |
 | nonlinearity | below 1% of FS | 0.37% | ff_cold | extracted | met |
 | nonlinearity_stretch | below 0.3% of FS | 0.37% | ff_cold | extracted | missed (stretch, gates nothing) |
 | feedthrough | 3 sigma within +-3% of FS | -2.47% | tt, 30 samples | extracted | met |
@@ -81,7 +81,7 @@ run.
 | y_slope_match_z04 (project row) | within +-3% | +2.12% | ss_cold | model bench, extracted | met |
 | y_gain (project row) | within +-4% | -2.57% | ss_hot, Y = +-FS/10 | ysweep, extracted | met |
 | y_nonlinearity (project row) | below 1% of FS | 0.075% | ss_hot | ysweep, extracted | met |
-| reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.187%, 0.187%, 0.190% | ff_cold | model | |
+| reference THD, Y = +FS, FS/2, FS/10 (printed) | | 0.187%, 0.187%, 0.190% | ff_cold | model | the transistors read higher (datasheet, Line-current THD on the transistors) |
 | reference THD at Z = 0.4 V, Y = +FS (printed) | | 0.332% | ff_cold | model | |
 
 At ss_hot the bandwidth is 465 kHz at Y = 0, 427 kHz at Y = +-FS/2 and 315 kHz at Y = +-FS (same
@@ -102,6 +102,9 @@ specification leaves the divider to later work:
 | divider_bandwidth at Z = 0.4 V (stretch) | at least 300 kHz | 153 kHz | ss_hot | extracted | missed (stretch, printed); 300 kHz from Z = 1.11 V |
 | divider_startup at Z = 0.4 V (stretch) | at most 20 us | 50.9 us | ss_cold | extracted | missed (stretch, printed) |
 | feedthrough at Z = 0.4 V, `make mcz` (printed, outside CI) | | -3.71% of FS | tt, 30 samples | extracted | against the multiplier's 3% |
+
+The worst values are over the four sign-off corners; with fast transistors at 125 C and 5.5 V the
+divider's gain error fails +-4% at Z = 0.4 V and reaches the limit at Z = 0.6 V.
 
 Each drawn cell is judged alone by its own configuration: DRC with the kit's KLayout deck and
 Magic's rules, LVS against its schematic, its area and one row from a block bench on its

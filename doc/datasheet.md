@@ -40,7 +40,8 @@ SIGNOFF PASS, and `make mc200` and `make mcz` of 2026-12-25.
 ## Electrical characteristics
 
 The worst value is taken over the corners tt, ss_hot, ss_cold and ff_cold unless the table names
-one corner. The corners are listed in the README.
+one corner. The corners are listed in the README. The gain rows are for a part without mismatch;
+mismatch spreads the gain of each part, and some parts at ss_hot fall outside +-4%.
 
 | Parameter | Conditions | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
@@ -64,7 +65,7 @@ one corner. The corners are listed in the README.
 | Follower loop phase margin | inputs at -FS, 0, +FS | 60.3 deg | 57.4 deg (ss_cold) | 55 deg | extracted |
 | Smallest quad VDS | over the dc sweeps | 0.31 V | 0.29 V (ss_hot) | | extracted |
 | Smallest quad drain cascode VDS | over the dc sweeps | 1.71 V | 1.08 V (ss_cold) | | extracted |
-| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles | 0.141% | 0.187% (ff_cold) | | model |
+| Reference THD, Y = +FS | X a rectified 50 Hz sine of FS, ten cycles; model; the transistors read higher (see Line-current THD on the transistors) | 0.141% | 0.187% (ff_cold) | | model |
 | Reference THD, Y = +FS/2 | the same | 0.142% | 0.187% (ff_cold) | | model |
 | Reference THD, Y = +FS/10 | the same | 0.144% | 0.190% (ff_cold) | | model |
 | Model against transistors | DC transfer at Y = +FS | 0.058% of FS | 0.41% of FS (ss_hot) | 0.5% of FS | model and extracted |
@@ -102,6 +103,9 @@ VREF.
 | Start-up at Z = 0.4 V | X = Y = +FS Z/1.2 V, from VDD at 90% or EN | 36.1 us | 50.9 us (ss_cold) | printed | extracted |
 | Feedthrough at Z = 0.4 V, 3 sigma | X or Y at +-FS/3, 30 samples (`make mcz`) | | -3.71% of FS (tt) | printed | extracted |
 | Reference THD at Z = 0.4 V | Y = +FS Z/1.2 V, X a rectified 50 Hz sine of FS Z/1.2 V | 0.257% | 0.332% (ff_cold) | | model |
+
+The worst values are over the four sign-off corners; with fast transistors at 125 C and 5.5 V the
+gain error fails +-4% at Z = 0.4 V and reaches the limit at Z = 0.6 V.
 
 The stretch rows of the divider (bandwidth and start-up at Z = 0.4 V) and the feedthrough at
 Z = 0.4 V are printed against the multiplier's limits. The specification sets none for the divider,
