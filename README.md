@@ -184,9 +184,9 @@ and the kit, builds the netlists, the layouts and their extractions (`make netli
 `make -j 4 layout extracted`), runs `make sim` on the clean checkout and then calls `make test`,
 which runs the six sign-off configurations side by side: the multiplier's on eight jobs, the
 divider's on four and each drawn cell's on two. The last whole CI run, on a clean clone with an empty HOME and
-the locked limits beside it (2026-12-25, at 2ca349e), took 10.4 minutes on 8 cores: the build
-67 s, `make sim` 83 s and `make test` 470 s, with SIGNOFF PASS on all six configurations. Two
-earlier runs of the same design took 9.7 and 8.8 minutes.
+the locked limits beside it (2026-12-25, at 97b21ac), took 8.8 minutes on 8 cores: the build
+61 s, `make sim` 72 s and `make test` 384 s, with SIGNOFF PASS on all six configurations. Three
+earlier runs of the same circuits took 9.7, 8.8 and 10.4 minutes.
 
 | Part | Wall time | Run |
 |---|---|---|
